@@ -1,0 +1,39 @@
+# ============================================================================
+# Makefile    OUTGAP build, benches and tests
+# ============================================================================
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCH   ?= pulse
+CORNER  ?= tt
+
+.PHONY: setup pulse sim unit test clean
+
+# Python package and its test tools
+setup:
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+
+# One pulse pattern at the typical corner, with its figures
+pulse: setup
+	$(SIGNOFF) sim signoff/outgap.toml pulse --corner tt
+
+# Any bench at any corner while designing
+sim: setup
+	$(SIGNOFF) sim signoff/outgap.toml $(BENCH) --corner $(CORNER)
+
+unit: setup
+	$(PYTHON) -m pytest -q
+
+# Unit tests, then every configuration, then the open items
+test: unit
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

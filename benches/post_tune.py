@@ -1,0 +1,30 @@
+# ============================================================================
+# post_tune.py    Spectral peaks from the tune deck
+# ============================================================================
+import os
+from pathlib import Path
+
+from outgap import measure
+from outgap.report import figure, main
+from outgap.waveform import MeasurementError, column, read_table
+
+LEAST_CYCLES = 4
+
+
+def bench():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    for range_name in ("short", "long"):
+        for tune in ("low", "high"):
+            table = read_table(folder / f"tune_{range_name}_{tune}.txt")
+            t, rf_out = table["time"], column(table, "v(rf_out)")
+            cycles = measure.carrier_cycles(t, rf_out)
+            figure(f"cycles_{range_name}_{tune}", cycles)
+            if cycles < LEAST_CYCLES:
+                raise MeasurementError(
+                    f"{range_name} range, {tune} tune: {cycles} carrier cycles at rf_out, "
+                    f"fewer than {LEAST_CYCLES}")
+            figure(f"peak_{range_name}_{tune}_ghz", 1e-9 * measure.spectral_peak(t, rf_out))
+
+
+if __name__ == "__main__":
+    main(bench)

@@ -1,0 +1,97 @@
+# ============================================================================
+# trim.py    Tune-pin searches on the whole core
+# ============================================================================
+import re
+from pathlib import Path
+
+import numpy as np
+
+from outgap import measure
+from outgap.spice import Pins, Run, SimulationError, simulate, trigger_pwl
+
+SEARCH_STEPS = 7
+RING_TOLERANCE = 0.005
+GLITCH_TOLERANCE = 0.01
+
+
+def tune_floor():
+    """The tune floor, read from the shared bench conditions."""
+    text = (Path(__file__).resolve().parent.parent / "benches" / "conditions.spice").read_text()
+    found = re.search(r"^\.param\s+tune_floor\s*=\s*([0-9.]+)", text, re.MULTILINE)
+    if not found:
+        raise SimulationError("conditions.spice sets no tune_floor")
+    return float(found.group(1))
+
+
+def search(evaluate, target, low, high, tolerance, rising):
+    """Pin voltage in [low, high] at which evaluate meets target.
+
+    A bracketed regula falsi (Illinois), limited to SEARCH_STEPS runs."""
+    values = {low: evaluate(low), high: evaluate(high)}
+    sign = 1.0 if rising else -1.0
+    if not (sign * (values[low] - target) <= 0 <= sign * (values[high] - target)):
+        raise SimulationError(
+            f"target {target:.4g} lies outside {values[low]:.4g} to {values[high]:.4g} "
+            f"over {low:.3f} to {high:.3f} V")
+
+    left, right = low, high
+    left_error, right_error = values[low] - target, values[high] - target
+    side = 0
+    for _ in range(SEARCH_STEPS - 2):
+        guess = right - right_error * (right - left) / (right_error - left_error)
+        error = evaluate(guess) - target
+        if abs(error) <= tolerance * abs(target):
+            return guess
+        if np.sign(error) == np.sign(right_error):
+            right, right_error = guess, error
+            if side == 1:
+                left_error /= 2
+            side = 1
+        else:
+            left, left_error = guess, error
+            if side == -1:
+                right_error /= 2
+            side = -1
+    raise SimulationError(f"no trim within {SEARCH_STEPS} runs (last error {error:.4g})")
+
+
+# ----------------------------------------------------------------------------
+# Ring
+# ----------------------------------------------------------------------------
+def carrier_frequency(corner, ring_tune, tag="ring"):
+    """Ring frequency over one long burst (long range, glitch at the floor)."""
+    run = Run(f"{tag}_{ring_tune:.4f}", Pins(ring_tune, tune_floor(), long_range=True),
+              trigger_pwl([1], corner.vdd, low=2e-9), 4.2e-9,
+              ["v(xcore.carrier)", "v(xcore.run)"])
+    table = simulate(corner, run)
+    t = table["time"]
+    window = measure.high_windows(t, table["v(xcore.run)"], corner.vdd / 2)
+    if not window:
+        raise SimulationError("run makes no complete pulse")
+    start, end = window[0]
+    span = (t >= start) & (t <= end)
+    return measure.frequency(t[span], table["v(xcore.carrier)"][span], corner.vdd / 2)
+
+
+def ring_tune_for(corner, target):
+    return search(lambda volts: carrier_frequency(corner, volts), target,
+                  tune_floor(), corner.vdd, RING_TOLERANCE, rising=True)
+
+
+# ----------------------------------------------------------------------------
+# Glitch
+# ----------------------------------------------------------------------------
+def glitch_width(corner, glitch_tune, long_range, ring_tune, tag="glitch"):
+    """Glitch width at half supply, trigger low for 3 ns."""
+    run = Run(f"{tag}_{int(long_range)}_{glitch_tune:.4f}",
+              Pins(ring_tune, glitch_tune, long_range=long_range),
+              trigger_pwl([1], corner.vdd, low=3e-9), 4.5e-9,
+              ["v(xcore.gate)", "v(xcore.line)", "v(xcore.fire_b)"])
+    table = simulate(corner, run)
+    return measure.glitch_width(table["time"], table["v(xcore.gate)"], table["v(xcore.line)"],
+                                table["v(xcore.fire_b)"], corner.vdd / 2)
+
+
+def glitch_tune_for(corner, target, long_range, ring_tune):
+    return search(lambda volts: glitch_width(corner, volts, long_range, ring_tune), target,
+                  tune_floor(), corner.vdd, GLITCH_TOLERANCE, rising=False)

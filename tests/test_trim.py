@@ -1,0 +1,44 @@
+# ============================================================================
+# test_trim.py    Tune search on known curves
+# ============================================================================
+import pytest
+
+from outgap import trim
+from outgap.spice import SimulationError
+
+
+def counted(function):
+    calls = []
+
+    def evaluate(volts):
+        calls.append(volts)
+        return function(volts)
+    return evaluate, calls
+
+
+def test_search_finds_a_rising_curve():
+    evaluate, calls = counted(lambda volts: 3.0e9 + 2.5e9 * (volts - 0.65) ** 0.7)
+    volts = trim.search(evaluate, 4.3e9, 0.65, 1.2, 0.005, rising=True)
+    assert evaluate(volts) == pytest.approx(4.3e9, rel=0.005)
+    assert len(calls) <= trim.SEARCH_STEPS + 1
+
+
+def test_search_finds_a_falling_curve():
+    evaluate, _ = counted(lambda volts: 1.2e-9 / (volts - 0.3))
+    volts = trim.search(evaluate, 2.0e-9, 0.65, 1.2, 0.01, rising=False)
+    assert volts == pytest.approx(0.9, abs=0.01)
+
+
+def test_search_refuses_a_target_out_of_range():
+    with pytest.raises(SimulationError, match="outside"):
+        trim.search(lambda volts: 4.0e9 + volts * 1e8, 4.6e9, 0.65, 1.2, 0.005, rising=True)
+
+
+def test_search_stops_after_its_count():
+    # a step the regula falsi can't land on within tolerance
+    with pytest.raises(SimulationError, match="no trim"):
+        trim.search(lambda volts: 0.0 if volts < 0.9 else 1.0, 0.5, 0.65, 1.2, 0.001, rising=True)
+
+
+def test_tune_floor_comes_from_the_conditions():
+    assert 0.5 < trim.tune_floor() < 0.8
