@@ -17,7 +17,7 @@ def bench():
     figure("glitch_tune_v", glitch_tune)
 
     run = Run("ones", Pins(ring_tune, glitch_tune, long_range=True),
-              trigger_pwl([1] * PULSES, corner.vdd), LEAD_IN + PULSES * BIT_PERIOD,
+              trigger_pwl([1] * PULSES, corner.vdd), LEAD_IN + PULSES * BIT_PERIOD + 0.2e-9,
               ["v(supply)", "i(vsupply)"])
     table = simulate(corner, run)
 

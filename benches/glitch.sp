@@ -21,23 +21,36 @@ Vtrigger trigger_source 0 PWL(0 {vdd} 1n {vdd} 1.125n 0 4n 0 4.125n {vdd})
 set wr_vecnames
 set wr_singlescale
 
-foreach range short long
-  if $range eq long
-    alterparam range_level = $&vdd_level
-  else
-    alterparam range_level = 0
-  end
-  foreach tune fast slow
-    if $tune eq fast
-      alterparam glitch_tune_level = $&vdd_level
-    else
-      alterparam glitch_tune_level = $&floor_level
-    end
-    reset
-    tran 1p 5n
-    wrdata glitch_{$range}_{$tune}.txt v(xcore.gate) v(xcore.line) v(xcore.fire_b)
-    destroy all
-  end
-end
+* short, fast
+alterparam range_level = 0
+alterparam glitch_tune_level = $&vdd_level
+reset
+tran 1p 5n
+wrdata glitch_short_fast.txt v(xcore.gate) v(xcore.line) v(xcore.fire_b)
+destroy all
+
+* short, slow
+alterparam range_level = 0
+alterparam glitch_tune_level = $&floor_level
+reset
+tran 1p 5n
+wrdata glitch_short_slow.txt v(xcore.gate) v(xcore.line) v(xcore.fire_b)
+destroy all
+
+* long, fast
+alterparam range_level = $&vdd_level
+alterparam glitch_tune_level = $&vdd_level
+reset
+tran 1p 5n
+wrdata glitch_long_fast.txt v(xcore.gate) v(xcore.line) v(xcore.fire_b)
+destroy all
+
+* long, slow
+alterparam range_level = $&vdd_level
+alterparam glitch_tune_level = $&floor_level
+reset
+tran 1p 5n
+wrdata glitch_long_slow.txt v(xcore.gate) v(xcore.line) v(xcore.fire_b)
+destroy all
 .endc
 .end

@@ -1,8 +1,6 @@
 # ============================================================================
 # pulse.py    OOK pattern at 500 MHz with the ring at 4.3 GHz
 # ============================================================================
-import numpy as np
-
 from outgap import measure, trim
 from outgap.report import figure, main
 from outgap.spice import BIT_PERIOD, Corner, Pins, Run, simulate, slot_starts, trigger_pwl
@@ -33,13 +31,10 @@ def bench():
     figure("ook_errors", measure.bit_errors(energies, PATTERN))
     figure("vpp_mv", 1e3 * measure.worst_vpp(t, rf_out, ones, BIT_PERIOD))
 
-    # Carrier over each burst
-    carrier = table["v(xcore.carrier)"]
-    rates = []
-    for start, end in measure.high_windows(t, table["v(xcore.run)"], half):
-        span = (t >= start) & (t <= end)
-        rates.append(measure.frequency(t[span], carrier[span], half))
-    figure("carrier_ghz", 1e-9 * float(np.mean(rates)))
+    # Carrier over the bursts
+    bursts = measure.high_windows(t, table["v(xcore.run)"], half)
+    figure("carrier_ghz",
+           1e-9 * measure.burst_frequency(t, table["v(xcore.carrier)"], bursts, half))
 
     # Input side of the switch
     switch_input = table["v(xcore.xatten.sw_in)"]

@@ -20,16 +20,18 @@ Vtrigger trigger_source 0 {trigger_level}
 set wr_vecnames
 set wr_singlescale
 
-foreach held high low
-  if $held eq high
-    alterparam trigger_level = $&vdd_level
-  else
-    alterparam trigger_level = 0
-  end
-  reset
-  tran 100p 200n
-  wrdata standby_{$held}.txt i(vsupply)
-  destroy all
-end
+* high
+alterparam trigger_level = $&vdd_level
+reset
+tran 100p 200n
+wrdata standby_high.txt i(vsupply)
+destroy all
+
+* low
+alterparam trigger_level = 0
+reset
+tran 100p 200n
+wrdata standby_low.txt i(vsupply)
+destroy all
 .endc
 .end

@@ -11,33 +11,48 @@
 .param enable_level      = {vdd}
 .param range_level       = 0
 .param ring_tune_level   = {vdd}
-.param glitch_tune_level = {vdd}
+.param glitch_tune_level = {tune_floor}
 
-* One pulse
-Vtrigger trigger_source 0 PWL(0 {vdd} 1n {vdd} 1.125n 0 2n 0 2.125n {vdd})
+* One pulse, with the longest glitch of each range. At glitch_tune = vdd the
+* window passes about one carrier cycle, short of the four that a tuning
+* figure needs.
+Vtrigger trigger_source 0 PWL(0 {vdd} 1n {vdd} 1.125n 0 3.5n 0 3.625n {vdd})
 .include benches/fixture.spice
 
 .control
 set wr_vecnames
 set wr_singlescale
 
-foreach range short long
-  if $range eq long
-    alterparam range_level = $&vdd_level
-  else
-    alterparam range_level = 0
-  end
-  foreach tune low high
-    if $tune eq high
-      alterparam ring_tune_level = $&vdd_level
-    else
-      alterparam ring_tune_level = $&floor_level
-    end
-    reset
-    tran 1p 3.5n
-    wrdata tune_{$range}_{$tune}.txt v(rf_out)
-    destroy all
-  end
-end
+* short, low
+alterparam range_level = 0
+alterparam ring_tune_level = $&floor_level
+reset
+tran 1p 4.5n
+wrdata tune_short_low.txt v(rf_out)
+destroy all
+
+* short, high
+alterparam range_level = 0
+alterparam ring_tune_level = $&vdd_level
+reset
+tran 1p 4.5n
+wrdata tune_short_high.txt v(rf_out)
+destroy all
+
+* long, low
+alterparam range_level = $&vdd_level
+alterparam ring_tune_level = $&floor_level
+reset
+tran 1p 4.5n
+wrdata tune_long_low.txt v(rf_out)
+destroy all
+
+* long, high
+alterparam range_level = $&vdd_level
+alterparam ring_tune_level = $&vdd_level
+reset
+tran 1p 4.5n
+wrdata tune_long_high.txt v(rf_out)
+destroy all
 .endc
 .end

@@ -136,6 +136,19 @@ def frequency(t, y, level, skip=1):
     return float((edges.size - 1) / (edges[-1] - edges[0]))
 
 
+def burst_frequency(t, y, windows, level, skip=1):
+    """Mean frequency from the periods between rising crossings inside each
+    window, after skipping the first few crossings of every window."""
+    periods = []
+    for start, end in windows:
+        span = (t >= start) & (t <= end)
+        edges = crossings(t[span], y[span], level, "rise")[skip:]
+        periods.extend(np.diff(edges))
+    if len(periods) < 3:
+        raise MeasurementError(f"only {len(periods)} carrier periods in the bursts")
+    return float(1 / np.mean(periods))
+
+
 # ----------------------------------------------------------------------------
 # Glitch
 # ----------------------------------------------------------------------------
@@ -205,8 +218,8 @@ def startup_time(t, drive, run, gate, level):
 
     first_state = swings[0][5]
     same = [swing[4] for swing in swings[1:] if swing[5] == first_state]
-    if len(same) < 2:
-        raise MeasurementError("fewer than two later swings in the first swing's switch state")
+    if not same:
+        raise MeasurementError("no later swing in the first swing's switch state")
     settled = float(np.median(same))
 
     for t1, v1, t2, v2, size, _ in swings:

@@ -9,9 +9,13 @@ import numpy as np
 from outgap import measure
 from outgap.spice import Pins, Run, SimulationError, simulate, trigger_pwl
 
-SEARCH_STEPS = 7
+SEARCH_STEPS = 9
 RING_TOLERANCE = 0.005
-GLITCH_TOLERANCE = 0.01
+GLITCH_TOLERANCE = 0.015
+
+# first brackets, from the typical corner
+RING_GUESS = (0.75, 1.0)
+GLITCH_GUESS = (0.7, 0.95)
 
 
 def tune_floor():
@@ -23,32 +27,43 @@ def tune_floor():
     return float(found.group(1))
 
 
-def search(evaluate, target, low, high, tolerance, rising):
+def search(evaluate, target, low, high, tolerance, rising, guess=None):
     """Pin voltage in [low, high] at which evaluate meets target.
 
-    A bracketed regula falsi (Illinois), limited to SEARCH_STEPS runs."""
-    values = {low: evaluate(low), high: evaluate(high)}
+    A bracketed regula falsi (Illinois), limited to SEARCH_STEPS runs. The
+    bracket starts at guess, a pair of voltages, and widens to the pin's
+    range on the side where the target lies outside it."""
     sign = 1.0 if rising else -1.0
-    if not (sign * (values[low] - target) <= 0 <= sign * (values[high] - target)):
+    left, right = guess if guess else (low, high)
+    left_error, right_error = evaluate(left) - target, evaluate(right) - target
+    runs = 2
+    if sign * left_error > 0 and left > low:
+        right, right_error = left, left_error
+        left, left_error = low, evaluate(low) - target
+        runs += 1
+    elif sign * right_error < 0 and right < high:
+        left, left_error = right, right_error
+        right, right_error = high, evaluate(high) - target
+        runs += 1
+    if not (sign * left_error <= 0 <= sign * right_error):
         raise SimulationError(
-            f"target {target:.4g} lies outside {values[low]:.4g} to {values[high]:.4g} "
-            f"over {low:.3f} to {high:.3f} V")
+            f"target {target:.4g} lies outside {left_error + target:.4g} to "
+            f"{right_error + target:.4g} over {left:.3f} to {right:.3f} V")
 
-    left, right = low, high
-    left_error, right_error = values[low] - target, values[high] - target
-    side = 0
-    for _ in range(SEARCH_STEPS - 2):
-        guess = right - right_error * (right - left) / (right_error - left_error)
-        error = evaluate(guess) - target
+    side, error = 0, right_error
+    while runs < SEARCH_STEPS:
+        point = right - right_error * (right - left) / (right_error - left_error)
+        error = evaluate(point) - target
+        runs += 1
         if abs(error) <= tolerance * abs(target):
-            return guess
+            return point
         if np.sign(error) == np.sign(right_error):
-            right, right_error = guess, error
+            right, right_error = point, error
             if side == 1:
                 left_error /= 2
             side = 1
         else:
-            left, left_error = guess, error
+            left, left_error = point, error
             if side == -1:
                 right_error /= 2
             side = -1
@@ -59,9 +74,9 @@ def search(evaluate, target, low, high, tolerance, rising):
 # Ring
 # ----------------------------------------------------------------------------
 def carrier_frequency(corner, ring_tune, tag="ring"):
-    """Ring frequency over one long burst (long range, glitch at the floor)."""
-    run = Run(f"{tag}_{ring_tune:.4f}", Pins(ring_tune, tune_floor(), long_range=True),
-              trigger_pwl([1], corner.vdd, low=2e-9), 4.2e-9,
+    """Ring frequency over one burst with the glitch at the tune floor."""
+    run = Run(f"{tag}_{ring_tune:.4f}", Pins(ring_tune, tune_floor()),
+              trigger_pwl([1], corner.vdd, low=1.5e-9), 3.4e-9,
               ["v(xcore.carrier)", "v(xcore.run)"])
     table = simulate(corner, run)
     t = table["time"]
@@ -75,7 +90,7 @@ def carrier_frequency(corner, ring_tune, tag="ring"):
 
 def ring_tune_for(corner, target):
     return search(lambda volts: carrier_frequency(corner, volts), target,
-                  tune_floor(), corner.vdd, RING_TOLERANCE, rising=True)
+                  tune_floor(), corner.vdd, RING_TOLERANCE, rising=True, guess=RING_GUESS)
 
 
 # ----------------------------------------------------------------------------
@@ -94,4 +109,4 @@ def glitch_width(corner, glitch_tune, long_range, ring_tune, tag="glitch"):
 
 def glitch_tune_for(corner, target, long_range, ring_tune):
     return search(lambda volts: glitch_width(corner, volts, long_range, ring_tune), target,
-                  tune_floor(), corner.vdd, GLITCH_TOLERANCE, rising=False)
+                  tune_floor(), corner.vdd, GLITCH_TOLERANCE, rising=False, guess=GLITCH_GUESS)

@@ -266,3 +266,13 @@ def test_edge_delays_fail_on_a_missing_effect():
     effect = ramp_pulse(t, 1.06e-9, 2.2e-9, 20e-12)
     with pytest.raises(MeasurementError, match="no rise edge"):
         measure.edge_delays(t, cause, "fall", effect, "rise", 0.6)
+
+
+def test_burst_frequency_pools_short_bursts():
+    t = timeline(6e-9)
+    run = ramp_pulse(t, 1e-9, 1.8e-9, 20e-12) + ramp_pulse(t, 3e-9, 3.8e-9, 20e-12)
+    carrier = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * 4.3e9 * (t - 1e-9))) * (run > 0.6)
+    windows = measure.high_windows(t, run, 0.6)
+    assert measure.burst_frequency(t, carrier, windows, 0.6) == pytest.approx(4.3e9, rel=0.005)
+    with pytest.raises(MeasurementError, match="carrier periods"):
+        measure.burst_frequency(t, carrier, windows[:1], 0.6, skip=2)

@@ -143,3 +143,18 @@ def test_rearm_fails_on_a_missing_run(tmp_path):
                 rearm_columns([50e-12, 60e-12, None, 60e-12, 60e-12, 60e-12]))
     code, figures, _ = run_post("post_rearm.py", tmp_path)
     assert code != 0 and "run_delay_ps" not in figures
+
+
+# ----------------------------------------------------------------------------
+# spread
+# ----------------------------------------------------------------------------
+def test_spread_reports_the_peak(tmp_path):
+    write_table(tmp_path / "spread.txt", burst_columns(4.3e9, 0.5e-9))
+    code, figures, _ = run_post("post_spread.py", tmp_path)
+    assert code == 0
+    assert figures["peak_ghz"] == pytest.approx(4.3, abs=0.02)
+
+
+def test_spread_fails_without_its_waveform(tmp_path):
+    code, figures, _ = run_post("post_spread.py", tmp_path)
+    assert code != 0 and "peak_ghz" not in figures

@@ -42,3 +42,17 @@ def test_search_stops_after_its_count():
 
 def test_tune_floor_comes_from_the_conditions():
     assert 0.5 < trim.tune_floor() < 0.8
+
+
+def test_search_widens_a_guess_that_misses():
+    evaluate, calls = counted(lambda volts: 3.0e9 + 2.5e9 * (volts - 0.65) ** 0.7)
+    volts = trim.search(evaluate, 3.3e9, 0.65, 1.2, 0.005, rising=True, guess=(0.8, 1.0))
+    assert evaluate(volts) == pytest.approx(3.3e9, rel=0.005)
+    assert 0.65 in calls
+
+
+def test_search_widens_upwards_on_a_falling_curve():
+    evaluate, calls = counted(lambda volts: 1.2e-9 / (volts - 0.3))
+    volts = trim.search(evaluate, 1.45e-9, 0.65, 1.2, 0.01, rising=False, guess=(0.8, 1.0))
+    assert volts == pytest.approx(1.1276, abs=0.01)
+    assert 1.2 in calls

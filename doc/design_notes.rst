@@ -1,0 +1,117 @@
+====================
+OUTGAP design notes
+====================
+
+Each note gives a failure met while building the first circuit, its cause
+and the fix. Figures come from schematic runs, either block testbenches at
+one corner or the product benches named in the note.
+
+1 Ring speed
+============
+
+1.1 Analysis
+------------
+
+A three-stage ring of plain inverters, self-loaded, was run on the kit
+before any starve or switch device was added. Its stage delay is 23.1 ps at
+tt and 32.0 ps at ss_hot. A 4.6 GHz carrier needs 36 ps a stage at ss_hot,
+including the buffer input, the synchronizer clock, the resets, the wire
+and the series devices, so the plain inverter already leaves only 4 ps for
+all of them. The corner spread of the plain ring is 1.39 (tt to ss_hot).
+
+The stage delays below come from bare three-stage rings with no external
+load. The series devices are k times the width of the inverter devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices in series
+     - k
+     - tt (ps)
+     - ss_hot (ps)
+   * - 1 (plain inverter)
+     - none
+     - 23.1
+     - 32.0
+   * - 2 (starve)
+     - 4
+     - 28.4
+     - 39.8
+   * - 3 (starve and switch)
+     - 4
+     - 32.1
+     - 44.7
+   * - 3
+     - 8
+     - n/a
+     - 38.4
+
+The tuning range adds a second bound. Only the NMOS side is tuned, and at
+ff_hot the NMOS starve passes 5.7 times less current at 0.65 V than at
+vdd. To bring the carrier from about 6.9 GHz (the ss_hot top times the
+corner spread) to 3.9 GHz at ff_hot, the starve must carry about half the
+fall resistance at vdd. That alone costs about a quarter of the frequency
+at ss_hot. A three-stage current-starved ring on this kit can't meet the
+4.6 GHz top at ss and the 4.0 GHz bottom at ff_hot together. The design
+favours the bottom at ff_hot and a 4.3 GHz setting at tt and ff_hot, and
+the high rows at ss stay open.
+
+1.2 Attempts on the 4.6 GHz rows at ss
+--------------------------------------
+
+Three attempts were recorded. The figures are from a block testbench of
+ring, buffer and attenuator at the port (ring frequency at ring_tune = vdd
+unless stated, bias_p at 0.25 V).
+
+#. Stage as first planned, PMOS starve, PMOS switch, inverter, NMOS switch
+   and NMOS starve, with starve and switch devices up to four times the
+   inverter. Best: 3.83 GHz at tt, 2.74 GHz at ss_hot, 3.93 GHz at the
+   floor at ff_hot.
+#. NMOS starve device used as the NMOS switch, its gate passed ring_tune
+   by a transmission gate while run is high and held at vss while stopped,
+   with a 12 um inverter NMOS, 24 um starve and 192 um PMOS starve and
+   switch. Best: 5.11 GHz at tt, 3.71 GHz at ss_hot, 3.79 GHz at the floor
+   at ff_hot. This is the stage that was kept, with 160 um PMOS devices
+   (5.00, 3.62 and 3.74 GHz) to halve the load on run_b.
+#. Both starve devices used as switches, the PMOS gate passed bias_p,
+   with 288 um PMOS devices, and a 0.60 V floor with a 32 um NMOS starve.
+   Best: 4.25 GHz at ss_hot with 3.91 GHz at ff_hot and 0.60 V. Rejected,
+   because each start draws about 0.4 pC from bias_p (0.19 V on its 2 pF
+   decoupling) and the ring at ss_cold and 0.60 V fell under 2.5 GHz.
+
+The rows ``peak_short_high`` and ``peak_long_high`` therefore stay open
+with their best figures on the pending list.
+
+2 Buffer
+========
+
+The first buffer, with run-gated series devices in its output stage, needed
+a large input inverter to reach 100 ohm, and that inverter on a ring node
+took the ring under 3 GHz at tt. It was kept at about 270 ohm, which gave
+0.12 to 0.16 Vpp on ``drive``.
+
+The output stage now has single devices. A NAND with the buffer's active
+signal drives the PMOS and a NOR drives the NMOS, so both are off while
+stopped. The input inverter stays small (4 um and 2 um), and ``drive``
+swings 0.58 Vpp at tt and 4.3 GHz in the block testbench.
+
+A first sizing of that NOR had a 1.5 um pull-down against a slow ``mid``
+node, and the output NMOS never turned off, so ``drive`` stayed low. The
+NOR devices were doubled.
+
+3 Run timing
+============
+
+The first edge chain raised ``run`` 291 ps after the trigger at tt, while
+``gate`` rose 180 ps earlier. The carrier reached ``drive`` after half of a
+300 ps window, ``leak_db`` read -2.7 dB and most of the burst left through
+the closing switch. The run path needs its latch and three driver stages
+to reach the ring's 0.8 pF of switch gates, so ``fire_b`` to the glitch
+generator is held back by four small inverters instead.
+
+4 Attenuator
+============
+
+With ``gate_b`` from a plain inverter on ``gate``, the clamp turns on late
+while the switch still conducts, and the switch input reached -0.35 V in a
+block testbench. The clamp must overlap the switch at both window edges.
