@@ -3,19 +3,18 @@
 # ============================================================================
 from outgap import measure, trim
 from outgap.report import figure, main
-from outgap.spice import Corner, Pins, Run, simulate, trigger_pwl
+from outgap.spice import Corner, Run, simulate, trigger_pwl
 
 GLITCH = 450e-12
 
 
 def bench():
     corner = Corner.from_environment()
-    ring_tune = trim.ring_tune_for(corner, 4.3e9)
-    glitch_tune = trim.glitch_tune_for(corner, GLITCH, False, ring_tune)
-    figure("ring_tune_v", ring_tune)
-    figure("glitch_tune_v", glitch_tune)
+    pins = trim.trimmed(corner, 4.3e9, GLITCH, False)
+    figure("ring_tune_v", pins.ring_tune)
+    figure("glitch_tune_v", pins.glitch_tune)
 
-    run = Run("single", Pins(ring_tune, glitch_tune), trigger_pwl([1], corner.vdd), 3.5e-9,
+    run = Run("single", pins, trigger_pwl([1], corner.vdd), 3.5e-9,
               ["v(rf_out)"])
     table = simulate(corner, run)
     figure("bw_ghz", 1e-9 * measure.bandwidth(table["time"], table["v(rf_out)"]))

@@ -3,7 +3,7 @@
 # ============================================================================
 from outgap import measure, trim
 from outgap.report import figure, main
-from outgap.spice import BIT_PERIOD, LEAD_IN, Corner, Pins, Run, simulate, trigger_pwl
+from outgap.spice import BIT_PERIOD, LEAD_IN, Corner, Run, simulate, trigger_pwl
 
 PULSES = 6
 GLITCH = 900e-12
@@ -11,12 +11,11 @@ GLITCH = 900e-12
 
 def bench():
     corner = Corner.from_environment()
-    ring_tune = trim.ring_tune_for(corner, 4.3e9)
-    glitch_tune = trim.glitch_tune_for(corner, GLITCH, True, ring_tune)
-    figure("ring_tune_v", ring_tune)
-    figure("glitch_tune_v", glitch_tune)
+    pins = trim.trimmed(corner, 4.3e9, GLITCH, True)
+    figure("ring_tune_v", pins.ring_tune)
+    figure("glitch_tune_v", pins.glitch_tune)
 
-    run = Run("ones", Pins(ring_tune, glitch_tune, long_range=True),
+    run = Run("ones", pins,
               trigger_pwl([1] * PULSES, corner.vdd), LEAD_IN + PULSES * BIT_PERIOD + 0.2e-9,
               ["v(supply)", "i(vsupply)"])
     table = simulate(corner, run)

@@ -17,7 +17,8 @@ def bench():
         ring_tune = trim.ring_tune_for(corner, carrier)
         tag = f"{carrier / 1e9:.1f}ghz"
         figure(f"ring_tune_{tag.replace('.', 'p')}_v", ring_tune)
-        run = Run(f"train_{tag}", Pins(ring_tune, corner.vdd), trigger_pwl([1] * PULSES, corner.vdd),
+        run = Run(f"train_{tag}", Pins(ring_tune, trim.tune_floor()),
+                  trigger_pwl([1] * PULSES, corner.vdd),
                   LEAD_IN + PULSES * BIT_PERIOD,
                   ["v(xcore.drive)", "v(xcore.run)", "v(xcore.gate)"])
         table = simulate(corner, run)

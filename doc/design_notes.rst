@@ -109,9 +109,64 @@ the closing switch. The run path needs its latch and three driver stages
 to reach the ring's 0.8 pF of switch gates, so ``fire_b`` to the glitch
 generator is held back by four small inverters instead.
 
-4 Attenuator
-============
+4 Attenuator and clamp
+======================
 
 With ``gate_b`` from a plain inverter on ``gate``, the clamp turns on late
-while the switch still conducts, and the switch input reached -0.35 V in a
-block testbench. The clamp must overlap the switch at both window edges.
+while the switch still conducts. The switch input reached -0.35 V in a
+block testbench, and -0.33 V in the pulse bench at tt. ``gate_b`` is now
+the NAND of ``gate`` and the inverted ``line``, so the clamp turns on with
+the line edge, before ``gate`` has fallen, and turns off only after
+``gate`` has risen. The pulse bench at tt then read -0.15 V, the output
+swing rose from 150 to 272 mVpp and ``leak_db`` from -15.8 to -18.4 dB.
+
+5 Leakage outside the window
+============================
+
+``leak_db`` is -18.4 dB in the pulse bench at tt against -20 dB. Of the
+energy outside the window, two thirds flow while ``gate`` is between 0.3 V
+and half supply, on the edges of the window, because the switch input
+swings below vss and the switch still conducts there. The last third flows
+while the ring runs with ``gate`` low, before the window and for about
+600 ps after it, through the clamp and the switch's off capacitance. A
+shorter line hold (run falling about 300 ps earlier) made it worse
+(-17.2 dB), because the ring reset then lands on the closing edge. The row
+stays open.
+
+6 Parking of the DC block
+=========================
+
+The edge chain makes ``run`` fall a fixed delay after a carrier falling
+edge (261 ps at tt). That delay is longer than a carrier period, so the
+release lands at a phase that moves with the carrier setting, and a ring
+frozen part way through an edge relaxes slowly through its reset devices.
+A release held in the buffer until a fixed delay after the last carrier
+fall was tried, and it parked ``drive`` near vdd (+451 mV), because the
+frozen edge decays over about 300 ps while the buffer still follows it. It
+was removed. With the buffer released by ``run`` the parking error is
+-175 mV at tt against the project row of 30 mV. The reset devices were
+made four times stronger so that a frozen edge ends within about 40 ps.
+The row stays open. A synchronizer with a latency under half a carrier
+period is the next step.
+
+7 Glitch and tune benches
+=========================
+
+A tuning figure needs four carrier cycles at ``rf_out``. With
+``glitch_tune`` at vdd the short window (275 ps at tt) passes about one
+cycle, so the tune bench runs at the longest glitch of each range instead.
+At the low tune end of the short range that still gives three cycles at tt
+(1.2 ns at about 2.6 GHz), and that row has no value.
+
+The first glitch and tune decks compared strings in ngspice's control
+language (``if $range eq long``), which ngspice reads as vector names and
+warns about. The decks now list their four runs in order.
+
+8 Benches and trims
+===================
+
+The ring trim first used a burst that ran past the end of its transient,
+so ``run`` made no complete pulse. The trigger of the trim run is now low
+for 1.5 ns. The glitch trim for 900 ps in the long range missed its 1%
+tolerance after seven runs, because the width is very non-linear in the
+tune voltage near the floor. It now has nine runs and a 1.5% tolerance.

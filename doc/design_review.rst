@@ -60,7 +60,9 @@ The findings and their cover are listed in the following table.
      - Serious
      - Each target is sized at its bounding corner, ``bias_p`` is tapped
        low, and a one-stage ring and a delay line were run at ss_hot and
-       ff_hot before the other blocks.
+       ff_hot before the other blocks. The glitch targets are met there.
+       The 4.6 GHz top at ss is out of reach with a three-stage starved
+       ring on this kit (design notes, section 1), and its rows stay open.
      - The tune and glitch rows at every corner, and the first sizing runs
        in the design notes.
    * - R5
@@ -101,9 +103,12 @@ The findings and their cover are listed in the following table.
        mean during the burst, so the parking error reaches 40% of vdd/2 and
        the next burst starts with that baseband step.
      - Serious
-     - ``run`` falls a fixed delay after a carrier falling edge, through a
-       synchronizer in the edge chain clocked by ``carrier``.
-     - Project row ``pulse.park_mv``.
+     - Partly fixed. ``run`` falls a fixed delay after a carrier falling
+       edge, through a synchronizer in the edge chain clocked by
+       ``carrier``, but the delay is longer than a carrier period and the
+       error is still several times the row. Open.
+     - Project row ``pulse.park_mv`` (30 mV or less either way), listed
+       as open.
    * - R10
      - At ss_cold in the long range the hold on ``run`` is a delayed copy of
        ``line``, which clears 200 ps after the next trigger fall at 500 MHz,

@@ -76,7 +76,7 @@ def search(evaluate, target, low, high, tolerance, rising, guess=None):
 def carrier_frequency(corner, ring_tune, tag="ring"):
     """Ring frequency over one burst with the glitch at the tune floor."""
     run = Run(f"{tag}_{ring_tune:.4f}", Pins(ring_tune, tune_floor()),
-              trigger_pwl([1], corner.vdd, low=1.5e-9), 3.4e-9,
+              trigger_pwl([1], corner.vdd, low=1.5e-9), 4.2e-9,
               ["v(xcore.carrier)", "v(xcore.run)"])
     table = simulate(corner, run)
     t = table["time"]
@@ -110,3 +110,9 @@ def glitch_width(corner, glitch_tune, long_range, ring_tune, tag="glitch"):
 def glitch_tune_for(corner, target, long_range, ring_tune):
     return search(lambda volts: glitch_width(corner, volts, long_range, ring_tune), target,
                   tune_floor(), corner.vdd, GLITCH_TOLERANCE, rising=False, guess=GLITCH_GUESS)
+
+
+def trimmed(corner, carrier, glitch, long_range):
+    """Pins with the ring trimmed to carrier and the glitch to glitch."""
+    ring_tune = ring_tune_for(corner, carrier)
+    return Pins(ring_tune, glitch_tune_for(corner, glitch, long_range, ring_tune), long_range)

@@ -70,6 +70,17 @@ def glitch_columns(width):
     return {"time": t, "v(xcore.gate)": gate, "v(xcore.line)": line, "v(xcore.fire_b)": fire_b}
 
 
+def test_glitch_ended_by_the_window_has_no_value(tmp_path):
+    widths = {("short", "fast"): 400e-12, ("short", "slow"): 3.5e-9,
+              ("long", "fast"): 600e-12, ("long", "slow"): 950e-12}
+    for (range_name, tune), width in widths.items():
+        write_table(tmp_path / f"glitch_{range_name}_{tune}.txt", glitch_columns(width))
+    code, figures, error = run_post("post_glitch.py", tmp_path)
+    assert "short_max_ps" not in figures
+    assert figures["short_min_ps"] == pytest.approx(400, abs=2)
+    assert "trigger window" in error
+
+
 def test_glitch_names_each_width(tmp_path):
     widths = {("short", "fast"): 400e-12, ("short", "slow"): 650e-12,
               ("long", "fast"): 600e-12, ("long", "slow"): 950e-12}
@@ -108,9 +119,16 @@ def test_tune_refuses_a_burst_of_too_few_cycles(tmp_path):
         for tune in ("low", "high"):
             write_table(tmp_path / f"tune_{range_name}_{tune}.txt", burst_columns(4.3e9, 0.12e-9))
     code, figures, error = run_post("post_tune.py", tmp_path)
-    assert code != 0
     assert "peak_short_low_ghz" not in figures
+    assert "peak_long_high_ghz" not in figures
     assert "carrier cycles" in error
+
+
+def test_tune_fails_on_a_missing_run(tmp_path):
+    write_table(tmp_path / "tune_short_low.txt", burst_columns(4.3e9, 0.4e-9))
+    code, figures, error = run_post("post_tune.py", tmp_path)
+    assert code != 0
+    assert "tune_short_high" in error
 
 
 # ----------------------------------------------------------------------------
