@@ -6,15 +6,16 @@ from outgap.report import figure, main
 from outgap.spice import BIT_PERIOD, LEAD_IN, Corner, Pins, Run, simulate, trigger_pwl
 
 CARRIERS = [4.0e9, 4.3e9, 4.6e9]
-PULSES = 4
+PULSES = 3
 
 
 def bench():
     corner = Corner.from_environment()
     half = corner.vdd / 2
     worst = 0.0
+    known = {}
     for carrier in CARRIERS:
-        ring_tune = trim.ring_tune_for(corner, carrier)
+        ring_tune = trim.ring_tune_for(corner, carrier, known)
         tag = f"{carrier / 1e9:.1f}ghz"
         figure(f"ring_tune_{tag.replace('.', 'p')}_v", ring_tune)
         run = Run(f"train_{tag}", Pins(ring_tune, trim.tune_floor()),

@@ -170,3 +170,18 @@ so ``run`` made no complete pulse. The trigger of the trim run is now low
 for 1.5 ns. The glitch trim for 900 ps in the long range missed its 1%
 tolerance after seven runs, because the width is very non-linear in the
 tune voltage near the floor. It now has nine runs and a 1.5% tolerance.
+
+9 Start-up and run skew
+=======================
+
+``run_b`` reaches the ring's 0.8 pF of PMOS switch gates about 35 ps after
+``run`` at tt, against the 10 ps that the ring's matched start assumes. A
+resize of the ``run_b`` drivers that brought the skew to 8 ps also moved
+the parked level of ``drive``, and the start-up figure of the same train
+rose from 149 to 224 ps, because the first swing counted is often the step
+from the parked level when the buffer is enabled. The resize was not kept,
+and the start-up figure stays tied to the parking error of section 6.
+
+The start-up bench took 7.3 CPU-minutes at tt, over the 6 minutes that a
+bench may take at one corner. It now runs three pulses instead of four, and
+its three ring trims share the runs of their first bracket.

@@ -88,9 +88,17 @@ def carrier_frequency(corner, ring_tune, tag="ring"):
     return measure.frequency(t[span], table["v(xcore.carrier)"][span], corner.vdd / 2)
 
 
-def ring_tune_for(corner, target):
-    return search(lambda volts: carrier_frequency(corner, volts), target,
-                  tune_floor(), corner.vdd, RING_TOLERANCE, rising=True, guess=RING_GUESS)
+def ring_tune_for(corner, target, known=None):
+    """Ring tune for a carrier target. known, a dict of earlier runs by
+    voltage, lets several targets share the runs of the first bracket."""
+    known = {} if known is None else known
+
+    def evaluate(volts):
+        if volts not in known:
+            known[volts] = carrier_frequency(corner, volts)
+        return known[volts]
+    return search(evaluate, target, tune_floor(), corner.vdd, RING_TOLERANCE, rising=True,
+                  guess=RING_GUESS)
 
 
 # ----------------------------------------------------------------------------

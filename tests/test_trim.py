@@ -56,3 +56,18 @@ def test_search_widens_upwards_on_a_falling_curve():
     volts = trim.search(evaluate, 1.45e-9, 0.65, 1.2, 0.01, rising=False, guess=(0.8, 1.0))
     assert volts == pytest.approx(1.1276, abs=0.01)
     assert 1.2 in calls
+
+
+def test_ring_searches_share_their_bracket(monkeypatch):
+    calls = []
+
+    def frequency(corner, volts):
+        calls.append(volts)
+        return 3.0e9 + 2.5e9 * (volts - 0.65) ** 0.7
+    monkeypatch.setattr(trim, "carrier_frequency", frequency)
+    corner = type("Corner", (), {"vdd": 1.2})()
+    known = {}
+    for target in (4.0e9, 4.3e9, 4.6e9):
+        volts = trim.ring_tune_for(corner, target, known)
+        assert frequency(corner, volts) == pytest.approx(target, rel=0.005)
+    assert calls.count(trim.RING_GUESS[0]) == 1

@@ -32,20 +32,45 @@ The tune floor is 0.65 V. It is set once, in `benches/conditions.spice`, which e
 
 ## 2 Results
 
-The figures below come from the schematic (estimated wire loads, kit junction areas), each from `signoff sim signoff/outgap.toml BENCH --corner tt` on the bench named in the table. Rows marked open are on the pending list with their reasons.
+The figures below come from the schematic (estimated wire loads, kit junction areas), from one `signoff run signoff/outgap.toml` over the four locked corners, on the bench named in the table. The verdict of that run is SIGNOFF FAIL until every row is met or listed, and the rows that are not met are in `signoff/pending` with their reasons.
 
-| Row | Limit | tt figure | Bench | Status |
-|---|---|---|---|---|
-| function_tt (OOK bits in error) | 0 | 0 | pulse | met at tt |
-| output_swing | 100 mVpp or more | 150 mVpp | pulse | see pending list for other corners |
-| glitch_short_min | 450 ps or less | 302 ps | glitch | met at tt |
-| glitch_short_max | 600 ps or more | 1265 ps | glitch | met at tt |
-| glitch_long_min | 650 ps or less | 410 ps | glitch | met at tt |
-| glitch_long_max | 900 ps or more | 1895 ps | glitch | met at tt |
-| standby | 5 uA or less (ff_hot) | 0.72 uA at ff_hot | standby | met |
-| bandwidth (stretch) | 2 GHz or more | 3.90 GHz | bandwidth | met at tt |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| function_tt, function (bits in error) | 0 | 0 | no value | no value | 0 | pulse |
+| function_mismatch (10 samples at tt) | 0 | 0 in each | | | | pulse |
+| output_swing (mVpp) | 100 or more | 272 | no value | no value | 285 | pulse |
+| peak_short_high (GHz) | 4.6 or more | 4.84 | 3.52 | 3.52 | 6.28 | tune |
+| peak_long_high (GHz) | 4.6 or more | 4.83 | 3.52 | 3.50 | 6.27 | tune |
+| peak_short_low (GHz) | 4.0 or less | no value | no value | no value | no value | tune |
+| peak_long_low (GHz) | 4.0 or less | 2.14 | no value | 1.50 | 3.56 | tune |
+| glitch_short_min (ps) | 450 or less | 294 | 407 | 405 | 236 | glitch |
+| glitch_short_max (ps) | 600 or more | 1275 | 2418 | 1795 | 730 | glitch |
+| glitch_long_min (ps) | 650 or less | 416 | 604 | 600 | 287 | glitch |
+| glitch_long_max (ps) | 900 or more | 1904 | 4071 | 2885 | 1027 | glitch |
+| startup (ps) | 150 or less | 149 | no value | no value | 114 | startup |
+| energy (pJ) | 15 or less | 10.2 | | | | energy |
+| standby (uA) | 5 or less | | | | 0.73 | standby |
+| bandwidth, stretch (GHz) | 2 or more | 3.57 | no value | no value | 3.45 | bandwidth |
+| peak_sigma, stretch (30 samples at tt) | 0.03 or less | 0.0092 | | | | spread |
+| switch_input, own (V) | -0.25 or more | -0.15 | no value | no value | -0.17 | pulse |
+| leak, own (dB) | -20 or less | -18.4 | no value | no value | -6.0 | pulse |
+| park, own (mV) | 30 or less either way | -173 | no value | no value | -178 | pulse |
+| rearm, own (ps) | 450 or less | 299 | 399 | 402 | 232 | rearm |
 
-The whole run over every corner and the mismatch samples is `make test`. Its last line is the verdict of `signoff`, and only SIGNOFF PASS is signed off. The rows that are not met yet, with their best figures, are listed in `signoff/pending`, which the test command prints.
+"No value" at ss marks a bench whose trim can't reach its carrier, because the ring tops out near 3.5 GHz at the slow corners. The tune figures need four carrier cycles at rf_out, and the short range's longest glitch passes three at the low tune end. The model rows (ook_rejection, model_agreement) wait for the behavioural model.
+
+The CPU time of each bench at tt on one core is listed below, from the same run.
+
+| Bench | CPU time |
+|---|---|
+| glitch | 3.1 min |
+| tune | 2.1 min |
+| standby (ff_hot) | 0.4 min |
+| rearm | 1.3 min |
+| pulse | 4.0 min |
+| startup | 7.3 min, since cut to three pulses and shared trim runs |
+| energy | 5.3 min |
+| bandwidth | 3.6 min |
 
 ## 3 Use
 
@@ -60,7 +85,7 @@ make test      # unit tests, then signoff run on every configuration, then the o
 
 ## 4 Tools
 
-The project needs the following tools on PATH: ngspice (45), the `signoff` sign-off command, GNU make and Python 3.10 or newer. `signoff` judges every row of the specification from the benches, and its last line is the verdict. The Python package `outgap` (measurements and trim searches) needs numpy and scipy, which `make setup` installs with pytest.
+The project needs the following tools on PATH: ngspice (45), the `signoff` sign-off command, GNU make and Python 3.10 or newer. `signoff` simulates every bench of `signoff/outgap.toml` at the locked corners and the mismatch samples and holds each figure to its row. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which `make test` prints after the run. The Python package `outgap` (measurements and trim searches) needs numpy and scipy, which `make setup` installs with pytest.
 
 ## 5 Layout of the repository
 
