@@ -32,8 +32,8 @@ Xwd   pull_dn vss       cparasitic c=3f                                $ predriv
 * ----------------------------------------------------------------------------
 * Output stage
 * ----------------------------------------------------------------------------
-Xup   drive   pull_up   vdd   vdd  sg13_lv_pmos w=32u  l=0.13u ng=16 $ 100 ohm at tt
-Xdn   drive   pull_dn   vss   vss  sg13_lv_nmos w=12u  l=0.13u ng=6  $ 100 ohm at tt
+Xup   drive   pull_up   vdd   vdd  sg13_lv_pmos w=32u  l=0.13u ng=16 $ about 100 ohm at tt, estimated
+Xdn   drive   pull_dn   vss   vss  sg13_lv_nmos w=12u  l=0.13u ng=6  $ about 100 ohm at tt, estimated
 Xwo   drive   vss       cparasitic c=4f                                $ stage to the DC block
 
 * ----------------------------------------------------------------------------

@@ -118,7 +118,8 @@ Xv1n  dead    live     vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   $ weak si
 * Output drivers
 * ----------------------------------------------------------------------------
 * run takes two inverters from nb and run_b a transmission gate and one
-* inverter, so both reach their 80 fF loads within a few ps.
+* inverter. run_b carries the ring's 0.8 pF of switch gates and lags run by
+* about 35 ps at tt.
 Xv2p  nb      live     vdd  vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=4   $ isolates the latch from the drivers
 Xv2n  nb      live     vss  vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2   $ half of the PMOS
 
@@ -133,7 +134,7 @@ Xbtn  nb      vdd      bt   vss  sg13_lv_nmos  w=5u    l=0.13u  ng=2   $ passes 
 Xbtp  nb      vss      bt   vdd  sg13_lv_pmos  w=14u   l=0.13u  ng=6   $ wide to match the rising edge
 Xb2p  rb      bt       vdd  vdd  sg13_lv_pmos  w=36u   l=0.13u  ng=12  $ same as the run predriver
 Xb2n  rb      bt       vss  vss  sg13_lv_nmos  w=18u   l=0.13u  ng=6   $ half of the PMOS
-Xb3p  run_b   rb       vdd  vdd  sg13_lv_pmos  w=160u  l=0.13u  ng=40  $ 0.8 pF of ring switch gates
+Xb3p  run_b   rb       vdd  vdd  sg13_lv_pmos  w=160u  l=0.13u  ng=40  $ drives the ring's switch gates
 Xb3n  run_b   rb       vss  vss  sg13_lv_nmos  w=80u   l=0.13u  ng=20  $ half of the PMOS
 
 .ends edge_chain

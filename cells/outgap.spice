@@ -13,8 +13,7 @@ Xatten     drive gate gate_b rf_out vss  attenuator
 Xbias      enable bias_p vdd vss  bias
 
 * Supply decoupling
-* Four 5 pF units (the kit's MIM stops at 8 pF) hold the supply within about
-* 20 mV of a burst's current peaks behind the 1 ohm feed.
+* Four 5 pF units, because the kit's MIM stops at 8 pF.
 Xdecap1    vdd vss  cap_cmim w=57.7u l=57.7u
 Xdecap2    vdd vss  cap_cmim w=57.7u l=57.7u
 Xdecap3    vdd vss  cap_cmim w=57.7u l=57.7u

@@ -9,20 +9,20 @@
 * The NMOS starve device is also the stage's NMOS switch: its gate is passed
 * ring_tune while run is high and held at vss while stopped. A separate
 * switch in the stack cost a quarter of the frequency at ss_hot.
-Xtgn  tune_gate run       ring_tune vss  sg13_lv_nmos w=8u  l=0.13u ng=4   $ 12 ps into the starve gates
+Xtgn  tune_gate run       ring_tune vss  sg13_lv_nmos w=8u  l=0.13u ng=4   $ passes ring_tune to the starve gates
 Xtgp  tune_gate run_b     ring_tune vdd  sg13_lv_pmos w=16u l=0.13u ng=8   $ passes ring_tune near vdd
 Xtgo  tune_gate run_b     vss       vss  sg13_lv_nmos w=4u  l=0.13u ng=2   $ stop, holds the starves off
-Xtdc  ring_tune vss       cap_cmim  w=36.5u l=36.5u                       $ 2 pF, 6% droop at the start
+Xtdc  ring_tune vss       cap_cmim  w=36.5u l=36.5u                       $ 2 pF holds ring_tune as the gates charge
 Xwtg  tune_gate vss       cparasitic c=6f                                 $ gate line across three stages
 
 * ----------------------------------------------------------------------------
 * Stage 1, carrier to n1
 * ----------------------------------------------------------------------------
 Xps1  pq1     bias_p    vdd   vdd  sg13_lv_pmos w=160u l=0.13u ng=64 $ static starve, charge reservoir
-Xpw1  pw1     run_b     pq1   vdd  sg13_lv_pmos w=160u l=0.13u ng=64 $ switch, 10% of the rise
+Xpw1  pw1     run_b     pq1   vdd  sg13_lv_pmos w=160u l=0.13u ng=64 $ switch, wide so it adds little to the rise
 Xpi1  n1      carrier   pw1   vdd  sg13_lv_pmos w=36u  l=0.13u ng=12 $ three times the NMOS
 Xni1  n1      carrier   ns1   vss  sg13_lv_nmos w=12u  l=0.13u ng=6  $ dilutes the buffer load
-Xns1  ns1     tune_gate vss   vss  sg13_lv_nmos w=24u  l=0.13u ng=12 $ 3.9 GHz at the floor, ff_hot
+Xns1  ns1     tune_gate vss   vss  sg13_lv_nmos w=24u  l=0.13u ng=12 $ sets the low end at ff_hot
 
 * ----------------------------------------------------------------------------
 * Stage 2, n1 to n2

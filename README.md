@@ -59,7 +59,7 @@ The figures below come from the schematic (estimated wire loads, kit junction ar
 
 "No value" at ss marks a bench whose trim can't reach its carrier, because the ring tops out near 3.5 GHz at the slow corners. The tune figures need four carrier cycles at rf_out, and the short range's longest glitch passes three at the low tune end. The model rows (ook_rejection, model_agreement) wait for the behavioural model.
 
-The CPU time of each bench at tt on one core is listed below, from the same run.
+The CPU time of each bench at tt on one core is listed below, from the same run (start-up from the clean-clone CI run that followed its cut).
 
 | Bench | CPU time |
 |---|---|
@@ -68,7 +68,7 @@ The CPU time of each bench at tt on one core is listed below, from the same run.
 | standby (ff_hot) | 0.4 min |
 | rearm | 1.3 min |
 | pulse | 4.0 min |
-| startup | 7.3 min, since cut to three pulses and shared trim runs |
+| startup | 5.8 min (7.3 min with four pulses and separate trims) |
 | energy | 5.3 min |
 | bandwidth | 3.6 min |
 
