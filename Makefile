@@ -16,11 +16,11 @@ setup:
 
 # One pulse pattern at the typical corner, with its figures
 pulse: setup
-	$(SIGNOFF) sim signoff/outgap.toml pulse --corner tt
+	$(SIGNOFF) sim signoff/outgap.toml pulse --corner tt --samples 0
 
 # Any bench at any corner while designing
 sim: setup
-	$(SIGNOFF) sim signoff/outgap.toml $(BENCH) --corner $(CORNER)
+	$(SIGNOFF) sim signoff/outgap.toml $(BENCH) --corner $(CORNER) --samples 0
 
 unit: setup
 	$(PYTHON) -m pytest -q
