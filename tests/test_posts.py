@@ -70,23 +70,23 @@ def glitch_columns(width):
     return {"time": t, "v(xcore.gate)": gate, "v(xcore.line)": line, "v(xcore.fire_b)": fire_b}
 
 
-def test_glitch_ended_by_the_window_has_no_value(tmp_path):
-    widths = {("short", "fast"): 400e-12, ("short", "slow"): 3.5e-9,
+def run_glitch(tmp_path, short_slow):
+    widths = {("short", "fast"): 400e-12, ("short", "slow"): short_slow,
               ("long", "fast"): 600e-12, ("long", "slow"): 950e-12}
     for (range_name, tune), width in widths.items():
         write_table(tmp_path / f"glitch_{range_name}_{tune}.txt", glitch_columns(width))
-    code, figures, error = run_post("post_glitch.py", tmp_path)
+    return run_post("post_glitch.py", tmp_path)
+
+
+def test_glitch_ended_by_the_window_has_no_value(tmp_path):
+    code, figures, error = run_glitch(tmp_path, 3.5e-9)
     assert "short_max_ps" not in figures
     assert figures["short_min_ps"] == pytest.approx(400, abs=2)
     assert "trigger window" in error
 
 
 def test_glitch_names_each_width(tmp_path):
-    widths = {("short", "fast"): 400e-12, ("short", "slow"): 650e-12,
-              ("long", "fast"): 600e-12, ("long", "slow"): 950e-12}
-    for (range_name, tune), width in widths.items():
-        write_table(tmp_path / f"glitch_{range_name}_{tune}.txt", glitch_columns(width))
-    code, figures, _ = run_post("post_glitch.py", tmp_path)
+    code, figures, _ = run_glitch(tmp_path, 650e-12)
     assert code == 0
     assert figures["short_min_ps"] == pytest.approx(400, abs=2)
     assert figures["short_max_ps"] == pytest.approx(650, abs=2)
