@@ -81,7 +81,7 @@ make pulse     # installs the Python package, runs the OOK pulse bench at tt and
 make test      # unit tests, then signoff run on every configuration, then the open items
 ```
 
-`make sim BENCH=tune CORNER=ss_hot` runs any bench at any corner while designing.
+`make pulse` prints the pulse figures and the rows they meet or miss, and exits non-zero while one of them is missed (leak and park at tt, see section 2). `make sim BENCH=tune CORNER=ss_hot` runs any bench at any corner while designing.
 
 ## 4 Tools
 
