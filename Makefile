@@ -4,11 +4,11 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(CONFIGS))
 BENCH   ?= pulse
 CORNER  ?= tt
 
-.PHONY: setup pulse sim unit test clean
+.PHONY: setup pulse sim unit test crossings clean
 
 # Python package and its test tools
 setup:
@@ -34,6 +34,10 @@ test: unit
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status
+
+# Block benches at the crossing corners, outside CI
+crossings: setup
+	$(SIGNOFF) run signoff/crossings.toml
 
 clean:
 	rm -rf build

@@ -2,17 +2,34 @@
 * conditions.spice    Shared bench conditions and port network
 * ============================================================================
 
-* Tune floor
-* Lowest voltage on ring_tune and glitch_tune, in strong inversion at every
-* corner. The datasheet states it once, from this line.
-.param tune_floor   = 0.65
+* ----------------------------------------------------------------------------
+* Tune floors
+* ----------------------------------------------------------------------------
+* Each tune pin has its own floor. The ring's keeps the carrier under
+* 4.0 GHz at ff_hot, and the glitch's keeps the delay line's starve device
+* in strong inversion at ss_cold. The README and datasheet quote these lines.
+.param ring_floor   = 0.50
+.param glitch_floor = 0.65
 
+* ----------------------------------------------------------------------------
 * Sources
+* ----------------------------------------------------------------------------
+* The tune pins come from a DAC through 10 kohm, the digital pins from 50 ohm
+* drivers with 100 ps edges.
 .param source_ohm   = 50
+.param tune_ohm     = 10k
 .param supply_ohm   = 1
 .param trigger_edge = 100p
 
+* ----------------------------------------------------------------------------
+* Wake-up
+* ----------------------------------------------------------------------------
+* Time from enable rising to the first trigger fall that must fire a pulse.
+.param wake_time    = 30e-9
+
+* ----------------------------------------------------------------------------
 * Port network at rf_out
+* ----------------------------------------------------------------------------
 .param port_l       = 2n
 .param port_q       = 15
 .param port_f0      = 4.3e9

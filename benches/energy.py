@@ -11,7 +11,7 @@ GLITCH = 900e-12
 
 def bench():
     corner = Corner.from_environment()
-    pins = trim.trimmed(corner, 4.3e9, GLITCH, True)
+    pins, _ = trim.trimmed(corner, 4.3e9, GLITCH, True)
     figure("ring_tune_v", pins.ring_tune)
     figure("glitch_tune_v", pins.glitch_tune)
 

@@ -2,22 +2,22 @@
 * fixture.spice    Supply, pins, core and port of every bench
 * ============================================================================
 
-* Expects trigger_source and the .param levels of the pins.
+* The deck drives trigger_source and enable_source and sets the other pin
+* levels as .param.
 
 * Supply
-Vsupply    supply        0  {vdd}
-Rsupply    supply        vdd  {supply_ohm}
+Vsupply    supply          0            {vdd}
+Rsupply    supply          vdd          {supply_ohm}
 
 * Pins
 Rtrigger   trigger_source  trigger      {source_ohm}
-Venable    enable_source   0            {enable_level}
 Renable    enable_source   enable       {source_ohm}
 Vrange     range_source    0            {range_level}
 Rrange     range_source    range        {source_ohm}
 Vring      ring_source     0            {ring_tune_level}
-Rring      ring_source     ring_tune    {source_ohm}
+Rring      ring_source     ring_tune    {tune_ohm}
 Vglitch    glitch_source   0            {glitch_tune_level}
-Rglitch    glitch_source   glitch_tune  {source_ohm}
+Rglitch    glitch_source   glitch_tune  {tune_ohm}
 
 * Core and port
 Xcore      trigger enable range ring_tune glitch_tune rf_out vdd 0 outgap

@@ -1,48 +1,61 @@
 # ============================================================================
 # pulse.py    OOK pattern at 500 MHz with the ring at 4.3 GHz
 # ============================================================================
+import sys
+
 from outgap import measure, trim
 from outgap.report import figure, main
-from outgap.spice import BIT_PERIOD, Corner, Pins, Run, simulate, slot_starts, trigger_pwl
+from outgap.spice import BIT_PERIOD, Corner, Run, simulate, slot_starts, trigger_pwl
 
 PATTERN = [1, 0, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1]
 CARRIER = 4.3e9
+GLITCH = 450e-12
+LEAK_GATE = 0.3
+STEP_GATE = 0.45
 
 
 def bench():
     corner = Corner.from_environment()
     half = corner.vdd / 2
-    ring_tune = trim.ring_tune_for(corner, CARRIER)
-    figure("ring_tune_v", ring_tune)
+    pins, reached = trim.trimmed(corner, CARRIER, GLITCH, False)
+    figure("ring_tune_v", pins.ring_tune)
+    figure("glitch_tune_v", pins.glitch_tune)
 
-    run = Run("pattern", Pins(ring_tune, corner.vdd),
+    run = Run("pattern", pins,
               trigger_pwl(PATTERN, corner.vdd), 1e-9 + len(PATTERN) * BIT_PERIOD + 0.5e-9,
               ["v(rf_out)", "v(xcore.gate)", "v(xcore.run)", "v(xcore.carrier)",
-               "v(xcore.drive)", "v(xcore.xatten.sw_in)"])
+               "v(xcore.xatten.sw_in)", "i(vring)"])
     table = simulate(corner, run)
     t = table["time"]
     rf_out = table["v(rf_out)"]
     gate = table["v(xcore.gate)"]
+    switch_input = table["v(xcore.xatten.sw_in)"]
     starts = slot_starts(PATTERN)
     ones = [start for start, bit in zip(starts, PATTERN) if bit]
 
-    # Bits and swing
+    # Bits
     energies = measure.slot_energies(t, rf_out, starts, BIT_PERIOD)
     figure("ook_errors", measure.bit_errors(energies, PATTERN))
-    figure("vpp_mv", 1e3 * measure.worst_vpp(t, rf_out, ones, BIT_PERIOD))
 
-    # Carrier over the bursts
+    # Carrier and swing, only at the 4.3 GHz setting
     bursts = measure.high_windows(t, table["v(xcore.run)"], half)
-    figure("carrier_ghz",
-           1e-9 * measure.burst_frequency(t, table["v(xcore.carrier)"], bursts, half))
+    carrier = measure.burst_frequency(t, table["v(xcore.carrier)"], bursts, half)
+    if reached:
+        figure("carrier_ghz", 1e-9 * carrier)
+        figure("vpp_mv", 1e3 * measure.worst_vpp(t, rf_out, ones, BIT_PERIOD))
+    else:
+        print(f"no value: carrier_ghz and vpp_mv, 4.3 GHz is out of the ring's range "
+              f"({1e-9 * carrier:.3f} GHz at {pins.ring_tune:.3f} V)", file=sys.stderr)
 
-    # Input side of the switch
-    switch_input = table["v(xcore.xatten.sw_in)"]
+    # Switch input, leak and stress
     figure("input_min_v", measure.input_min(t, switch_input, gate, half))
-    figure("leak_db", measure.leak_db(t, rf_out, gate, half))
-    across = table["v(xcore.drive)"] - switch_input
-    figure("park_mv", 1e3 * measure.park_error(t, across, table["v(xcore.run)"], half,
-                                                1 / CARRIER))
+    figure("leak_db", measure.leak_db(t, rf_out, gate, LEAK_GATE))
+    figure("step_mv", 1e3 * measure.opening_step(t, switch_input, gate, STEP_GATE, 1 / carrier))
+    figure("stress_v", measure.gate_stress(gate, [switch_input, rf_out, 0 * gate]))
+
+    # Tune pin
+    start, end = starts[0], starts[-1] + BIT_PERIOD
+    figure("tune_ua", 1e6 * abs(measure.mean_current(t, table["i(vring)"], start, end)))
 
 
 if __name__ == "__main__":

@@ -7,19 +7,19 @@
 
 * Pins
 * 0.90 V is the ring tune of the 4.3 GHz setting at tt.
-.param enable_level      = {vdd}
 .param range_level       = {vdd}
 .param ring_tune_level   = 0.90
-.param glitch_tune_level = {tune_floor}
+.param glitch_tune_level = {glitch_floor}
 
 * One pulse
 Vtrigger trigger_source 0 PWL(0 {vdd} 1n {vdd} 1.125n 0 3.5n 0 3.625n {vdd})
+Venable  enable_source  0 {vdd}
 .include benches/fixture.spice
 
 .control
 set wr_vecnames
 set wr_singlescale
 tran 1p 4.5n
-wrdata spread.txt v(rf_out)
+wrdata spread.txt v(rf_out) v(xcore.carrier) v(xcore.run)
 .endc
 .end

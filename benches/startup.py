@@ -1,6 +1,8 @@
 # ============================================================================
 # startup.py    First full swing of drive at three carrier settings
 # ============================================================================
+import sys
+
 from outgap import measure, trim
 from outgap.report import figure, main
 from outgap.spice import BIT_PERIOD, LEAD_IN, Corner, Pins, Run, simulate, trigger_pwl
@@ -12,28 +14,35 @@ PULSES = 3
 def bench():
     corner = Corner.from_environment()
     half = corner.vdd / 2
-    worst = 0.0
+    worst, missing = 0.0, False
     known = {}
     for carrier in CARRIERS:
-        ring_tune = trim.ring_tune_for(corner, carrier, known)
-        tag = f"{carrier / 1e9:.1f}ghz"
-        figure(f"ring_tune_{tag.replace('.', 'p')}_v", ring_tune)
-        run = Run(f"train_{tag}", Pins(ring_tune, trim.tune_floor()),
-                  trigger_pwl([1] * PULSES, corner.vdd),
-                  LEAD_IN + PULSES * BIT_PERIOD,
-                  ["v(xcore.drive)", "v(xcore.run)", "v(xcore.gate)"])
+        ring_tune, reached = trim.ring_tune_for(corner, carrier, known)
+        tag = f"{carrier / 1e9:.1f}".replace(".", "p")
+        figure(f"ring_tune_{tag}_v", ring_tune)
+        if not reached:
+            print(f"no value: {carrier / 1e9:.1f} GHz is out of the ring's range",
+                  file=sys.stderr)
+            missing = True
+            continue
+        run = Run(f"train_{tag}", Pins(ring_tune, trim.glitch_floor()),
+                  trigger_pwl([1] * PULSES, corner.vdd), LEAD_IN + PULSES * BIT_PERIOD,
+                  ["v(xcore.drive)", "v(xcore.run)", "v(xcore.run_b)"])
         table = simulate(corner, run)
         t = table["time"]
 
         # The first pulse starts from the operating point, so it is left out
+        delays = []
         for pulse in range(1, PULSES):
             start = LEAD_IN + pulse * BIT_PERIOD - 0.2e-9
             span = (t >= start) & (t < start + BIT_PERIOD)
-            delay = measure.startup_time(t[span], table["v(xcore.drive)"][span],
-                                         table["v(xcore.run)"][span], table["v(xcore.gate)"][span],
-                                         half)
-            worst = max(worst, delay)
-    figure("startup_ps", 1e12 * worst)
+            delays.append(measure.startup_time(t[span], table["v(xcore.drive)"][span],
+                                               table["v(xcore.run_b)"][span],
+                                               table["v(xcore.run)"][span], half))
+        figure(f"startup_{tag}_ps", 1e12 * max(delays))
+        worst = max(worst, *delays)
+    if not missing:
+        figure("startup_ps", 1e12 * worst)
 
 
 if __name__ == "__main__":

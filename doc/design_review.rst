@@ -7,14 +7,21 @@ OUTGAP design review record
 
 The architecture was read by reviewers who had no part in it, who worked
 concrete cases through it by hand. A second reading of the plan added two
-cases (R9 and R10). Nothing in the readings was simulated. The table below
-gives each fault with its failing case, its severity, the fix that the
-design carries and the test or run that covers it.
+cases (R9 and R10). Nothing in those readings was simulated. The first
+circuit was then read and probed (R11 to R21), which led to revision 3 of
+the plan. Revision 3 was read again by hand (R22 to R28), its pre-roll was
+probed on the first circuit (R29 to R31), and a fresh reading fixed ten
+definitions once (R32). The tables below give each fault with its failing
+case, its severity, the fix that the design carries and the test or run
+that covers it.
 
-2 Findings
-==========
+2 Findings on the plan
+======================
 
-The findings and their cover are listed in the following table.
+The findings on the first plan and their cover are listed in the
+following table. R9 and R10 are retired by revision 3, whose DC block is
+charged through the clamp before each window instead of parked, and whose
+hold clears at each trigger fall.
 
 .. list-table::
    :header-rows: 1
@@ -30,9 +37,9 @@ The findings and their cover are listed in the following table.
        1.0 GHz line, and shorter glitches less, because the high-pass of the
        real 130 ohm source gives only 4.3 dB at 2.0 GHz.
      - Serious
-     - The baseband step is removed at its source. The buffer's last stage
-       releases ``drive`` when the ring stops, so the DC block holds the
-       carrier's mean between bursts. The row is judged at 450 and 600 ps.
+     - The baseband step is removed at its source. The DC block charges to
+       the carrier's mean through the clamp during a pre-roll before the
+       switch opens (revision 3, R11). The row is judged at 450 and 600 ps.
      - ``model.ook_rejection_db`` (model not built yet, pending) and the
        project row ``pulse.leak_db``.
    * - R2
@@ -49,20 +56,18 @@ The findings and their cover are listed in the following table.
        (carrier, n1, n2) = (0, 0, 1) costs three stage delays before the
        first swing, 125 ps at 4.0 GHz plus the buffer, over 150 ps.
      - Serious
-     - All three ring nodes are reset (n1 to vdd, n2 and ``carrier`` to
-       vss) with matching dummies. Start-up is taken from the later pulses
-       of a 500 MHz train at 4.0, 4.3 and 4.6 GHz.
+     - The stopped ring holds one static state (``carrier`` low, n1 high,
+       n2 low). Start-up is taken from the later pulses of a 500 MHz train
+       at 4.0, 4.3 and 4.6 GHz.
      - ``startup.startup_ps`` at every corner.
    * - R4
      - The corner spread of the starved stages is 1.3 to 1.5, so a 5.6 GHz
        top at tt lands under 4.6 GHz at ss_hot and the glitch minimums
        land over 450 and 650 ps.
      - Serious
-     - Each target is sized at its bounding corner, ``bias_p`` is tapped
-       low, and a one-stage ring and a delay line were run at ss_hot and
-       ff_hot before the other blocks. The glitch targets are met there.
-       The 4.6 GHz top at ss is out of reach with a three-stage starved
-       ring on this kit (design notes, section 1), and its rows stay open.
+     - Each target is sized at its bounding corner and ``bias_p`` is
+       tapped low. The first circuit's ring topped out at 3.5 GHz at ss,
+       and revision 3 changed its stage form (R17, R24).
      - The tune and glitch rows at every corner, and the first sizing runs
        in the design notes.
    * - R5
@@ -70,9 +75,9 @@ The findings and their cover are listed in the following table.
        peak rows read the high-passed buffer step, and the glitch maximums
        read the trigger window.
      - Serious
-     - The tune floor is 0.65 V in strong inversion, only the middle delay
-       stage is tuned, and a figure has no value without four carrier
-       cycles at ``rf_out`` or with a glitch ended by the trigger window.
+     - Only the middle delay stage is tuned, each tune pin has its own
+       floor (R16), and a figure has no value without a valid carrier or
+       with a glitch ended by the trigger window.
      - Tune and glitch rows at ff_hot, with the guards in the measurement
        code and their unit tests.
    * - R6
@@ -94,8 +99,9 @@ The findings and their cover are listed in the following table.
      - A settled swing taken after the window, with the switch off, makes
        the first swings read under 90%.
      - Moderate
-     - The settled swing is taken under the same switch state as the first
-       swing.
+     - The settled swing is the peak-to-peak of ``drive`` over the last
+       full carrier period before ``run`` falls, with the switch off and
+       the clamp on, as for the first swing.
      - The start-up measurement and its unit tests.
    * - R9
      - ``run`` falls a gate delay after the glitch, unrelated to the ring's
@@ -103,12 +109,11 @@ The findings and their cover are listed in the following table.
        mean during the burst, so the parking error reaches 40% of vdd/2 and
        the next burst starts with that baseband step.
      - Serious
-     - Partly fixed. ``run`` falls a fixed delay after a carrier falling
-       edge, through a synchronizer in the edge chain clocked by
-       ``carrier``, but the delay is longer than a carrier period and the
-       error is still several times the row. Open.
-     - Project row ``pulse.park_mv`` (30 mV or less either way), listed
-       as open.
+     - Retired. ``drive`` is held at vss between bursts and the DC block
+       charges through the clamp during a pre-roll, so nothing is parked
+       (R11).
+     - Project row ``pulse.step_mv`` (30 mV or less either way), which
+       replaces the parking row.
    * - R10
      - At ss_cold in the long range the hold on ``run`` is a delayed copy of
        ``line``, which clears 200 ps after the next trigger fall at 500 MHz,
@@ -116,5 +121,180 @@ The findings and their cover are listed in the following table.
      - Serious
      - Only the rising edge of ``line`` is delayed for the hold, so the hold
        clears when the line returns.
-     - Project row ``rearm.run_delay_ps`` (long range, longest glitch,
-       500 MHz).
+     - Covered. The hold starts from the window's close and clears at the
+       next trigger fall.
+     - Project row ``rearm.run_delay_ps`` (150 ps or less, long range,
+       500 MHz, glitch_tune at vdd and at 900 ps).
+
+3 Findings on the first circuit and revision 3
+==============================================
+
+The findings on the first circuit and on revision 3 are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R11
+     - With ``drive`` parked at mid-supply the first full swing between
+       carrier extremes comes 255 to 290 ps after the run edge at tt; the
+       old figure counted the step out of the parked level.
+     - Serious
+     - ``drive`` is held at vss while stopped, so the first edge is a full
+       swing. The DC block charges to the carrier's mean through the clamp
+       during a pre-roll and discharges through it after the window.
+     - ``startup.startup_ps`` at every corner, a start-up test with a
+       floating level, and ``pulse.step_mv``.
+   * - R12
+     - The stop latch's arm stage took 146 ps at ss_cold, longer than half
+       a carrier period, and a late stop waited for an 830 ps timeout.
+     - Serious
+     - No carrier synchronizer. ``run`` falls a fixed hold after the window
+       closes.
+     - The pulse bench at every corner and the rearm bench.
+   * - R13
+     - ``ring_tune`` was a switched-capacitor load of 0.118 pC a pulse,
+       which moves the carrier with the data through a real source.
+     - Serious
+     - The starve gates sit on the tune pins at DC and the ring is gated by
+       a series switch. Every bench drives the tune pins through 10 kohm.
+     - Project row ``pulse.tune_ua`` (1 uA or less) and the tune rows.
+   * - R14
+     - No whole-core pulse ran at ss, because each trimmed bench stopped
+       where 4.3 GHz was out of reach.
+     - Serious
+     - A trimmed bench runs at the nearest setting and prints every figure
+       that does not name the carrier.
+     - ``function`` at every corner.
+   * - R15
+     - The rearm bench ran with the glitch at its floor, where the long
+       glitch outlasts the trigger's low phase, so ``line`` never rose.
+     - Serious
+     - The bench runs with ``glitch_tune`` at vdd and with the glitch
+       trimmed to 900 ps, and has no value where ``line`` did not rise.
+     - ``rearm.run_delay_ps`` at every corner.
+   * - R16
+     - Four cycles at ``rf_out`` can't pass a specified short pulse at
+       4.0 GHz, and one floor can't serve both tune pins.
+     - Serious
+     - Validity comes from the ring (four rising carrier edges while
+       ``run`` is high and a spectral peak within 10% of the ring's
+       frequency). Each tune pin has its own floor, set in the bench
+       conditions.
+     - The tune rows at every corner and the validity tests.
+   * - R17
+     - The ring topped out at 3.52 GHz at ss with a 0.65 V floor, load
+       dummies and a synchronizer clock on its nodes.
+     - Serious
+     - The ring's floor is set for ff_hot, its nodes carry only the next
+       stage, the buffer's input and the resets, and the stage form is
+       chosen from the probe figures.
+     - The tune rows.
+   * - R18
+     - The glitch cell had no wire load, not even on its timing node.
+     - Moderate
+     - Every internal net carries an estimated wire load until it is drawn.
+     - The glitch rows at ss, then the extracted core.
+   * - R19
+     - Twenty of twenty-six one-line breaks of the measurement code passed
+       every test.
+     - Moderate
+     - Tests that fail on each listed break, and a new round of breaks
+       recorded in the design notes.
+     - The unit tests.
+   * - R20
+     - ``leak_db`` read -6.0 dB at ff_hot from a 236 ps window, and counted
+       the envelope's own tails.
+     - Moderate
+     - The pulse bench trims the glitch to 450 ps, and the leak counts
+       energy while ``gate`` is under 0.3 V.
+     - ``pulse.leak_db``.
+   * - R21
+     - In standby the delay line's middle node and ``drive`` floated, and
+       no bench covered waking up.
+     - Moderate
+     - Every node is held in standby, and the standby bench fires pulses
+       at the stated wake-up time.
+     - ``standby.wake_errors``.
+   * - R22
+     - A pre-roll timed from the trigger leaves about 0.6 time constants
+       of charging at tt, because the DC block starts to charge at the
+       first ``drive`` edge.
+     - Serious
+     - The pre-roll counts from the first ``drive`` edge, and trigger to
+       ``run`` is 150 ps or less at ss.
+     - ``pulse.step_mv`` and ``rearm.run_delay_ps`` at every corner.
+   * - R23
+     - With the held level never counted, the first swing runs a whole
+       period after the start.
+     - Serious
+     - The held vss is the carrier's low state and counts as the first
+       extreme. A floating level does not.
+     - ``startup.startup_ps`` and its unit tests.
+   * - R24
+     - No form with ``ring_tune`` at DC had been shown to reach 4.6 GHz at
+       ss.
+     - Serious
+     - The DC-tune forms were probed, and the carrier-stage PMOS switch
+       form was chosen.
+     - The tune rows.
+   * - R25
+     - A 3 ns trigger window ends the long glitch at ss_cold, so
+       ``glitch_long_max`` had no value there.
+     - Serious
+     - The glitch bench holds the trigger low for 8 ns.
+     - The glitch rows.
+   * - R26
+     - An enable fall inside a window dropped ``drive`` with the DC block
+       charged, and a trigger soon after enable rose found ``bias_p`` still
+       high.
+     - Moderate
+     - Enable acts on ``run``, ``drive`` and the bias only once ``run`` is
+       low, and ``run`` also falls a hold after ``fire_b`` rises.
+     - ``standby.wake_errors``, whose train holds an enable fall inside a
+       window.
+   * - R27
+     - The switch's gate stress was added wrong in the plan.
+     - Moderate
+     - The pulse bench prints the largest gate-to-terminal voltage.
+     - ``pulse.stress_v``, stated against the kit's 1.6 V rating.
+   * - R28
+     - Doubled for extraction, five benches would pass 6 CPU-minutes.
+     - Moderate
+     - Every bench is cut to its share of 150 CPU-minutes.
+     - The CPU times in the README.
+   * - R29
+     - An inverting first buffer stage made ``drive`` rise with ``run`` and
+       fall back on the ring's first edge.
+     - Serious
+     - The buffer does not invert, so the held vss is its response to the
+       stopped carrier and ``drive`` first moves on the ring's first edge.
+     - ``startup.startup_ps``.
+   * - R30
+     - A pre-roll of gate delays shrinks faster than the DC block's time
+       constant at ff_hot, so the step read 42 mV there.
+     - Serious
+     - The pre-roll holds at least about 2.5 time constants at ff_hot.
+     - ``pulse.step_mv`` at ff_hot.
+   * - R31
+     - The switch's input went under -0.25 V at the window's edges at ss
+       and ff_hot.
+     - Serious
+     - ``gate_b`` falls only after ``gate`` has crossed the switch's
+       threshold and rises before ``gate`` falls back under it.
+     - ``pulse.input_min_v``.
+   * - R32
+     - Ten definitions could be read two ways.
+     - Moderate
+     - Each is stated once: the gate edge and settled swing of start-up,
+       the figures with no value at an unreachable 4.3 GHz, the drawn top
+       listed alone, the 150 ps rearm row, t_return from ``fire_b``, the
+       CPU shares, the passive crossings, the drawn ring stages, and the
+       leak threshold of 0.3 V.
+     - The benches and rows named above.

@@ -1,9 +1,6 @@
 # ============================================================================
 # measure.py    Pulse, spectrum, timing and supply measurements
 # ============================================================================
-"""Every function takes time in seconds and volts or amperes, and raises
-MeasurementError where the signal gives no valid figure."""
-
 import numpy as np
 
 from outgap.waveform import MeasurementError
@@ -90,6 +87,8 @@ def bandwidth(t, y, drop_db=10.0, low=0.5e9, high=12e9):
     frequency, density = spectrum(t, y)
     band = (frequency >= low) & (frequency <= high)
     index = np.nonzero(band)[0]
+    if not np.any(density[index] > 0):
+        raise MeasurementError("no spectral energy in the band")
     peak = index[np.argmax(density[index])]
     floor = density[peak] * 10 ** (-drop_db / 10)
     below = density < floor
@@ -105,27 +104,27 @@ def bandwidth(t, y, drop_db=10.0, low=0.5e9, high=12e9):
     return float(frequency[upper] - frequency[lower])
 
 
-def carrier_cycles(t, y, fraction=0.1):
-    """Full cycles of y whose half-cycle peaks both exceed fraction of the largest."""
-    y = np.asarray(y, dtype=float)
-    edges = crossings(t, y, 0.0)
-    if edges.size < 3:
-        return 0
-    threshold = fraction * np.max(np.abs(y))
-    peaks = []
-    for start, end in zip(edges[:-1], edges[1:]):
-        span = (t >= start) & (t <= end)
-        peaks.append(np.max(np.abs(y[span])) if np.any(span) else 0.0)
-    strong = np.array(peaks) > threshold
+def ring_edges(t, carrier, run, level):
+    """Rising edges of carrier while run is high."""
+    edges = crossings(t, carrier, level, "rise")
+    return edges[inside(edges, high_windows(t, run, level))]
 
-    # count runs of strong half-cycles, two to a cycle
-    cycles, run = 0, 0
-    for flag in strong:
-        run = run + 1 if flag else 0
-        if run == 2:
-            cycles += 1
-            run = 0
-    return cycles
+
+def valid_peak(t, rf_out, carrier, run, level, least_edges=4, tolerance=0.1):
+    """Spectral peak of rf_out, valid only when the ring ran.
+
+    The ring must show least_edges rising edges while run is high, and the
+    peak must lie within tolerance of the ring frequency from those edges."""
+    edges = ring_edges(t, carrier, run, level)
+    if edges.size < least_edges:
+        raise MeasurementError(f"{edges.size} rising carrier edges while run is high, "
+                               f"fewer than {least_edges}")
+    ring = (edges.size - 1) / (edges[-1] - edges[0])
+    peak = spectral_peak(t, rf_out)
+    if abs(peak - ring) > tolerance * ring:
+        raise MeasurementError(f"spectral peak {peak / 1e9:.3f} GHz is more than "
+                               f"{tolerance:.0%} from the ring's {ring / 1e9:.3f} GHz")
+    return peak, float(ring)
 
 
 def frequency(t, y, level, skip=1):
@@ -175,14 +174,28 @@ def glitch_width(t, gate, line, fire_b, level):
 # ----------------------------------------------------------------------------
 # Start-up of the buffer
 # ----------------------------------------------------------------------------
-def half_cycle_extremes(t, y, start, end):
-    """(time, value) of the extreme of each half-cycle of y in [start, end]."""
+def settled_swing(t, drive, end):
+    """Peak-to-peak of drive over its last full period before end, with
+    that period's mid level."""
+    span = t <= end
+    ts, ys = t[span], drive[span]
+    if ts.size < 4:
+        raise MeasurementError("too few samples before run falls")
+    middle = 0.5 * (np.max(ys) + np.min(ys))
+    rises = crossings(ts, ys, middle, "rise")
+    if rises.size < 2:
+        raise MeasurementError("drive makes no full period before run falls")
+    last = (ts >= rises[-2]) & (ts <= rises[-1])
+    low, high = float(np.min(ys[last])), float(np.max(ys[last]))
+    return high - low, 0.5 * (high + low)
+
+
+def half_cycle_extremes(t, y, start, end, middle):
+    """(time, value) of the extreme of each half-cycle of y about middle
+    between start and end; the part before the first crossing is the first."""
     span = (t >= start) & (t <= end)
     ts, ys = t[span], y[span]
-    if ts.size < 4:
-        raise MeasurementError("too few samples in the burst")
-    middle = 0.5 * (np.max(ys) + np.min(ys))
-    edges = np.concatenate(([ts[0]], crossings(ts, ys, middle), [ts[-1]]))
+    edges = np.concatenate(([start], crossings(ts, ys, middle)))
     extremes = []
     for left, right in zip(edges[:-1], edges[1:]):
         part = (ts >= left) & (ts <= right)
@@ -190,46 +203,47 @@ def half_cycle_extremes(t, y, start, end):
             continue
         values = ys[part]
         pick = np.argmax(np.abs(values - middle))
-        extremes.append((ts[part][pick], values[pick]))
+        extremes.append((float(ts[part][pick]), float(values[pick])))
     return extremes
 
 
-def startup_time(t, drive, run, gate, level):
-    """Time from run's rise to the first swing of drive reaching 90% of the
-    settled swing, that swing taken with gate in the state it has then."""
+def startup_time(t, drive, run_b, run, level, held=0.0, tolerance=0.05):
+    """Time from the ring's gate edge (run_b falling through level) to the
+    first swing of drive that reaches 90% of the settled swing.
+
+    The level that drive holds at the edge counts as the first extreme only
+    when it lies within tolerance (a fraction of the settled swing) of the
+    held rail, so a floating level never opens a swing. An extreme counts
+    only once the buffer has moved drive away from that level."""
     t = np.asarray(t, dtype=float)
     drive = np.asarray(drive, dtype=float)
-    gate = np.asarray(gate, dtype=float)
-    rise = crossings(t, run, level, "rise")
-    if rise.size == 0:
-        raise MeasurementError("run never rises")
-    fall = crossings(t, run, level, "fall")
-    fall = fall[fall > rise[0]]
-    if fall.size == 0:
-        raise MeasurementError("run never falls after its rise")
-    extremes = half_cycle_extremes(t, drive, rise[0], fall[0])
-    if len(extremes) < 4:
-        raise MeasurementError("drive makes fewer than three swings in the burst")
+    edges = crossings(t, run_b, level, "fall")
+    if edges.size == 0:
+        raise MeasurementError("run_b never falls")
+    edge = edges[0]
+    falls = crossings(t, run, level, "fall")
+    falls = falls[falls > edge]
+    if falls.size == 0:
+        raise MeasurementError("run never falls after the gate edge")
+    settled, middle = settled_swing(t, drive, falls[0])
 
-    swings = []
+    extremes = half_cycle_extremes(t, drive, edge, falls[0], middle)
+    before = float(np.interp(edge, t, drive))
+    if extremes and abs(extremes[0][1] - before) <= tolerance * settled:
+        extremes.pop(0)
+    if abs(before - held) <= tolerance * settled:
+        extremes.insert(0, (edge, before))
+    if len(extremes) < 2:
+        raise MeasurementError("drive makes no swing after the gate edge")
+
     for (t1, v1), (t2, v2) in zip(extremes[:-1], extremes[1:]):
-        state = np.interp(t2, t, gate) >= level
-        swings.append((t1, v1, t2, v2, abs(v2 - v1), state))
-
-    first_state = swings[0][5]
-    same = [swing[4] for swing in swings[1:] if swing[5] == first_state]
-    if not same:
-        raise MeasurementError("no later swing in the first swing's switch state")
-    settled = float(np.median(same))
-
-    for t1, v1, t2, v2, size, _ in swings:
-        if size >= 0.9 * settled:
+        if abs(v2 - v1) >= 0.9 * settled:
             target = v1 + 0.9 * settled * np.sign(v2 - v1)
             span = (t >= t1) & (t <= t2)
             reach = crossings(t[span], drive[span], target)
             if reach.size == 0:
                 raise MeasurementError("swing reached its size but no crossing was found")
-            return float(reach[0] - rise[0])
+            return float(reach[0] - edge)
     raise MeasurementError("no swing of the burst reaches 90% of the settled swing")
 
 
@@ -271,17 +285,17 @@ def worst_vpp(t, y, starts, length):
     return min(values)
 
 
-def leak_db(t, y, gate, level):
-    """Energy of y outside the gate windows against the energy inside them."""
+def leak_db(t, y, gate, threshold):
+    """Energy of y while gate is under threshold against the energy while
+    it is over."""
     grid, values = resample(t, y)
-    gate_grid = np.interp(grid, t, gate)
-    window = gate_grid >= level
+    window = np.interp(grid, t, gate) >= threshold
     inner = np.sum(values[window] ** 2)
     outer = np.sum(values[~window] ** 2)
     if inner <= 0:
-        raise MeasurementError("no energy inside the gate windows")
+        raise MeasurementError("no energy while the gate is open")
     if outer <= 0:
-        return -300.0
+        raise MeasurementError("no energy while the gate is shut, so the leak has no figure")
     return float(10 * np.log10(outer / inner))
 
 
@@ -293,21 +307,27 @@ def input_min(t, switch_input, gate, level):
     return float(np.min(np.asarray(switch_input)[low]))
 
 
-def park_error(t, across, run, level, period):
-    """Voltage across the DC block one period after each run fall, less its
-    mean over the two periods before; the largest magnitude, with sign."""
-    falls = crossings(t, run, level, "fall")
-    if falls.size == 0:
-        raise MeasurementError("run never falls")
-    errors = []
-    for fall in falls:
-        before = (t >= fall - 2 * period) & (t < fall)
-        if fall - 2 * period < t[0] or fall + period > t[-1]:
-            raise MeasurementError(f"run fall at {fall:.3e} s is too close to an end")
-        _, values = resample(t[before], across[before])
-        held = float(np.interp(fall + period, t, across))
-        errors.append(held - float(np.mean(values)))
-    return max(errors, key=abs)
+def opening_step(t, switch_input, gate, level, period):
+    """Mean of the switch input over the first period after each rise of
+    gate through level; the largest magnitude, with its sign."""
+    rises = crossings(t, gate, level, "rise")
+    if rises.size == 0:
+        raise MeasurementError("gate never opens")
+    steps = []
+    for rise in rises:
+        if rise + period > t[-1]:
+            raise MeasurementError(f"gate rise at {rise:.3e} s is too close to the end")
+        grid = np.linspace(rise, rise + period, 201)
+        steps.append(float(np.mean(np.interp(grid, t, switch_input))))
+    return max(steps, key=abs)
+
+
+def gate_stress(gate, terminals):
+    """Largest voltage between gate and any of the other terminals."""
+    gate = np.asarray(gate, dtype=float)
+    if not terminals:
+        raise MeasurementError("no terminal to hold the gate against")
+    return float(max(np.max(np.abs(gate - np.asarray(node, dtype=float))) for node in terminals))
 
 
 # ----------------------------------------------------------------------------

@@ -90,11 +90,11 @@ def deck(corner, run, outfile):
 .include {corner.netlist}
 .include {ROOT / 'cells' / 'outgap.spice'}
 .include {ROOT / 'benches' / 'conditions.spice'}
-.param enable_level={vdd if pins.enable else 0.0}
 .param range_level={vdd if pins.long_range else 0.0}
 .param ring_tune_level={pins.ring_tune:.5f}
 .param glitch_tune_level={pins.glitch_tune:.5f}
 Vtrigger trigger_source 0 PWL({pwl})
+Venable enable_source 0 {vdd if pins.enable else 0.0}
 .include {ROOT / 'benches' / 'fixture.spice'}
 .control
 set wr_vecnames

@@ -13,18 +13,29 @@ SEARCH_STEPS = 9
 RING_TOLERANCE = 0.005
 GLITCH_TOLERANCE = 0.015
 
-# first brackets, from the typical corner
-RING_GUESS = (0.75, 1.0)
+# first bracket of the glitch, from the typical corner
 GLITCH_GUESS = (0.7, 0.95)
 
 
-def tune_floor():
-    """The tune floor, read from the shared bench conditions."""
-    text = (Path(__file__).resolve().parent.parent / "benches" / "conditions.spice").read_text()
-    found = re.search(r"^\.param\s+tune_floor\s*=\s*([0-9.]+)", text, re.MULTILINE)
-    if not found:
-        raise SimulationError("conditions.spice sets no tune_floor")
-    return float(found.group(1))
+CONDITIONS = Path(__file__).resolve().parent.parent / "benches" / "conditions.spice"
+
+
+def condition(name, path=CONDITIONS):
+    """A number set by .param in the shared bench conditions."""
+    text = Path(path).read_text()
+    found = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.eE+-]+)\s*$", text, re.MULTILINE)
+    try:
+        return float(found.group(1))
+    except (AttributeError, ValueError):
+        raise SimulationError(f"the bench conditions set no number for {name}") from None
+
+
+def ring_floor():
+    return condition("ring_floor")
+
+
+def glitch_floor():
+    return condition("glitch_floor")
 
 
 def search(evaluate, target, low, high, tolerance, rising, guess=None):
@@ -74,9 +85,9 @@ def search(evaluate, target, low, high, tolerance, rising, guess=None):
 # Ring
 # ----------------------------------------------------------------------------
 def carrier_frequency(corner, ring_tune, tag="ring"):
-    """Ring frequency over one burst with the glitch at the tune floor."""
-    run = Run(f"{tag}_{ring_tune:.4f}", Pins(ring_tune, tune_floor()),
-              trigger_pwl([1], corner.vdd, low=1.5e-9), 4.2e-9,
+    """Ring frequency over one burst with the glitch at its floor."""
+    run = Run(f"{tag}_{ring_tune:.4f}", Pins(ring_tune, glitch_floor()),
+              trigger_pwl([1], corner.vdd, low=1.5e-9), 3.2e-9,
               ["v(xcore.carrier)", "v(xcore.run)"])
     table = simulate(corner, run)
     t = table["time"]
@@ -89,16 +100,24 @@ def carrier_frequency(corner, ring_tune, tag="ring"):
 
 
 def ring_tune_for(corner, target, known=None):
-    """Ring tune for a carrier target. known, a dict of earlier runs by
-    voltage, lets several targets share the runs of the first bracket."""
+    """Ring tune for a carrier target, and whether the target was reached.
+
+    Where the target lies beyond the ring's range, the nearest end of the
+    pin's range is returned with reached False. known, a dict of earlier runs
+    by voltage, lets several targets share their runs."""
     known = {} if known is None else known
 
     def evaluate(volts):
         if volts not in known:
             known[volts] = carrier_frequency(corner, volts)
         return known[volts]
-    return search(evaluate, target, tune_floor(), corner.vdd, RING_TOLERANCE, rising=True,
-                  guess=RING_GUESS)
+
+    low, high = ring_floor(), corner.vdd
+    if evaluate(high) < target:
+        return high, False
+    if evaluate(low) > target:
+        return low, False
+    return search(evaluate, target, low, high, RING_TOLERANCE, rising=True), True
 
 
 # ----------------------------------------------------------------------------
@@ -117,10 +136,12 @@ def glitch_width(corner, glitch_tune, long_range, ring_tune, tag="glitch"):
 
 def glitch_tune_for(corner, target, long_range, ring_tune):
     return search(lambda volts: glitch_width(corner, volts, long_range, ring_tune), target,
-                  tune_floor(), corner.vdd, GLITCH_TOLERANCE, rising=False, guess=GLITCH_GUESS)
+                  glitch_floor(), corner.vdd, GLITCH_TOLERANCE, rising=False, guess=GLITCH_GUESS)
 
 
 def trimmed(corner, carrier, glitch, long_range):
-    """Pins with the ring trimmed to carrier and the glitch to glitch."""
-    ring_tune = ring_tune_for(corner, carrier)
-    return Pins(ring_tune, glitch_tune_for(corner, glitch, long_range, ring_tune), long_range)
+    """Pins with the ring trimmed to carrier (or its nearest setting) and the
+    glitch to glitch, and whether the carrier was reached."""
+    ring_tune, reached = ring_tune_for(corner, carrier)
+    pins = Pins(ring_tune, glitch_tune_for(corner, glitch, long_range, ring_tune), long_range)
+    return pins, reached

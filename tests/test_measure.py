@@ -69,18 +69,44 @@ def test_bandwidth_halves_when_the_burst_doubles():
     assert long == pytest.approx(short / 2, rel=0.02)
 
 
-def test_carrier_cycles_counts_strong_cycles_only():
-    t = timeline(4e-9)
-    frequency = 4e9
-    y = 0.2 * np.sin(2 * np.pi * frequency * t) * ((t > 1e-9) & (t < 2e-9))
-    assert measure.carrier_cycles(t, y) == pytest.approx(4, abs=1)
-    assert measure.carrier_cycles(t, np.zeros_like(t)) == 0
+def ring_signals(frequency, edges, peak_frequency=None):
+    """run high for a burst that holds the given number of rising carrier
+    edges, and rf_out a Gaussian burst at peak_frequency."""
+    t = timeline(5e-9)
+    period = 1 / frequency
+    start = 1e-9
+    run = ramp_pulse(t, start - 0.05e-9, start + (edges - 0.5) * period, 10e-12)
+    phase = (t - start) / period
+    carrier = np.where((run > 0.6) & (phase >= 0), 0.6 - 0.6 * np.cos(2 * np.pi * phase), 0.0)
+    center = start + 0.5 * edges * period
+    rf_out = burst(t, peak_frequency or frequency, center, 0.5e-9)
+    return t, rf_out, carrier, run
 
 
-def test_carrier_cycles_of_a_baseband_step_is_small():
-    t = timeline(4e-9)
-    y = 0.3 * np.exp(-np.clip(t - 1e-9, 0, None) / 0.2e-9) * (t > 1e-9)
-    assert measure.carrier_cycles(t, y) < 4
+def test_valid_peak_of_a_running_ring():
+    t, rf_out, carrier, run = ring_signals(4.3e9, 8)
+    peak, ring = measure.valid_peak(t, rf_out, carrier, run, 0.6)
+    assert peak == pytest.approx(4.3e9, rel=0.005)
+    assert ring == pytest.approx(4.3e9, rel=0.01)
+
+
+def test_valid_peak_needs_four_ring_edges():
+    measure.valid_peak(*ring_signals(4.3e9, 4), 0.6)
+    with pytest.raises(MeasurementError, match="3 rising carrier edges"):
+        measure.valid_peak(*ring_signals(4.3e9, 3), 0.6)
+
+
+def test_valid_peak_refuses_a_peak_away_from_the_ring():
+    with pytest.raises(MeasurementError, match="from the ring"):
+        measure.valid_peak(*ring_signals(4.3e9, 8, peak_frequency=3.7e9), 0.6)
+    measure.valid_peak(*ring_signals(4.3e9, 8, peak_frequency=4.0e9), 0.6)
+
+
+def test_ring_edges_count_only_while_run_is_high():
+    t, _, carrier, run = ring_signals(4.0e9, 6)
+    free = 0.6 - 0.6 * np.cos(2 * np.pi * 4.0e9 * t)
+    assert measure.ring_edges(t, carrier, run, 0.6).size == 6
+    assert measure.ring_edges(t, free, run, 0.6).size == 6
 
 
 def test_frequency_from_rising_edges():
@@ -89,6 +115,14 @@ def test_frequency_from_rising_edges():
     assert measure.frequency(t, y, 0.6) == pytest.approx(4.3e9, rel=0.002)
     with pytest.raises(MeasurementError):
         measure.frequency(t[:300], y[:300], 0.6)
+
+
+def test_frequency_skips_a_slow_first_edge():
+    t = timeline(3e-9)
+    y = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * 4.3e9 * t))
+    y[t < 0.05e-9] = 0.0
+    y[(t >= 0.05e-9) & (t < 0.2e-9)] = 1.2
+    assert measure.frequency(t, y, 0.6) == pytest.approx(4.3e9, rel=0.002)
 
 
 # ----------------------------------------------------------------------------
@@ -107,6 +141,12 @@ def test_glitch_width_is_the_gate_pulse():
     assert measure.glitch_width(t, gate, line, fire_b, 0.6) == pytest.approx(450e-12, abs=2e-12)
 
 
+def test_glitch_whose_line_never_rises_has_no_value():
+    t, gate, _, fire_b = glitch_signals(450e-12, window=1e-9)
+    with pytest.raises(MeasurementError, match="never rose"):
+        measure.glitch_width(t, gate, np.zeros_like(t), fire_b, 0.6)
+
+
 def test_glitch_ended_by_the_trigger_window_has_no_value():
     t, gate, line, fire_b = glitch_signals(1.5e-9, window=1e-9)
     with pytest.raises(MeasurementError, match="trigger window"):
@@ -116,42 +156,67 @@ def test_glitch_ended_by_the_trigger_window_has_no_value():
 # ----------------------------------------------------------------------------
 # Start-up
 # ----------------------------------------------------------------------------
-def startup_signals(first_scale):
-    """A burst whose first full swing is first_scale of the later ones."""
+def startup_signals(first_scale=1.0, held=0.0, settled_scale=1.0):
+    """drive held at held until the ring's first edge 40 ps after run_b
+    falls, then a square carrier from vss to 1.0 V whose first high half is
+    first_scale of the rest, and whose last period is settled_scale."""
     t = timeline(3e-9)
+    run_b = 1.2 - ramp_pulse(t, 0.5e-9, 2.0e-9, 30e-12)
     run = ramp_pulse(t, 0.5e-9, 2.0e-9, 30e-12)
-    gate = ramp_pulse(t, 0.55e-9, 1.6e-9, 80e-12)
-    half_period = 1 / 4.3e9 / 2
-    start = 0.5e-9 + 30e-12
-    phase = np.floor((t - start) / half_period)
-    level = np.where(phase % 2 == 0, 1.0, 0.2)
-    swing = np.where(phase < 2, first_scale, 1.0)
-    drive = 0.6 + (level - 0.6) * swing
-    drive = np.where((t >= start) & (t < 2.0e-9), drive, 0.6)
+    period = 1 / 4.3e9
+    start = 0.54e-9
+    phase = (t - start) / period
+    high = np.where(phase < 1, first_scale, 1.0)
+    high = np.where(phase >= np.floor((2.0e-9 - start) / period) - 1, settled_scale, high)
+    drive = np.where(np.mod(phase, 1.0) < 0.5, high, 0.0)
+    drive = np.where((t >= start) & (t < 2.0e-9), drive, held)
 
     # smooth edges so the crossings are well defined
     kernel = np.ones(20) / 20
-    return t, np.convolve(drive, kernel, mode="same"), run, gate
+    return t, np.convolve(drive, kernel, mode="same"), run_b, run
 
 
 def test_startup_of_a_clean_burst():
-    t, drive, run, gate = startup_signals(1.0)
-    # first full swing starts at the first half-cycle's end (116 ps after
-    # 30 ps), and 90% of it is reached about 17 ps later
-    delay = measure.startup_time(t, drive, run, gate, 0.6)
-    assert 130e-12 < delay < 175e-12
+    # the first rise from the held vss is a full swing, and 90% of it is
+    # reached 40 ps after the gate edge plus 8 ps of the smoothed edge
+    delay = measure.startup_time(*startup_signals(), 0.6)
+    assert delay == pytest.approx(48e-12, abs=2e-12)
 
 
 def test_startup_waits_for_a_full_swing():
-    t, drive, run, gate = startup_signals(0.6)
-    clean = measure.startup_time(*startup_signals(1.0), 0.6)
-    assert measure.startup_time(t, drive, run, gate, 0.6) > clean + 100e-12
+    # a 60% first high leaves the first full swing to the second rise
+    clean = measure.startup_time(*startup_signals(), 0.6)
+    weak = measure.startup_time(*startup_signals(first_scale=0.6), 0.6)
+    assert weak == pytest.approx(clean + 1 / 4.3e9, abs=5e-12)
 
 
-def test_startup_needs_run():
-    t, drive, run, gate = startup_signals(1.0)
-    with pytest.raises(MeasurementError, match="run never rises"):
-        measure.startup_time(t, drive, np.zeros_like(t), gate, 0.6)
+@pytest.mark.parametrize("held", [0.3, 0.7])
+def test_startup_does_not_count_a_floating_level(held):
+    # a level left floating counts for nothing, so the first swing runs from
+    # the first maximum to the first minimum
+    clean = measure.startup_time(*startup_signals(), 0.6)
+    floating = measure.startup_time(*startup_signals(held=held), 0.6)
+    assert floating == pytest.approx(clean + 0.5 / 4.3e9, abs=5e-12)
+
+
+def test_startup_settles_on_the_last_period():
+    # a last period twice as large leaves every earlier swing short of it
+    assert measure.startup_time(*startup_signals(settled_scale=2.0), 0.6) > 1.1e-9
+
+
+def test_startup_counts_from_run_b():
+    t, drive, run_b, run = startup_signals()
+    late = 1.2 - ramp_pulse(t, 0.52e-9, 2.0e-9, 30e-12)
+    assert measure.startup_time(t, drive, late, run, 0.6) == pytest.approx(
+        measure.startup_time(t, drive, run_b, run, 0.6) - 20e-12, abs=1e-12)
+
+
+def test_startup_needs_its_edges():
+    t, drive, run_b, run = startup_signals()
+    with pytest.raises(MeasurementError, match="run_b never falls"):
+        measure.startup_time(t, drive, np.full_like(t, 1.2), run, 0.6)
+    with pytest.raises(MeasurementError, match="run never falls"):
+        measure.startup_time(t, drive, run_b, np.zeros_like(t), 0.6)
 
 
 # ----------------------------------------------------------------------------
@@ -184,6 +249,26 @@ def test_bit_errors_count_a_weak_one_and_a_strong_zero():
     assert measure.bit_errors(energies, PATTERN) == 2
 
 
+def test_bit_errors_use_half_the_mean_of_the_ones():
+    # a one at 0.6 of the amplitude carries 0.36 of the energy, under half
+    # the mean of the ones (0.42) but over a quarter of it
+    amplitudes = [0.2 * bit for bit in PATTERN]
+    amplitudes[3] = 0.12
+    t, y, starts = pattern_signal(amplitudes)
+    energies = measure.slot_energies(t, y, starts, 2e-9)
+    assert measure.bit_errors(energies, PATTERN) == 1
+
+
+def test_slot_energy_of_a_known_sine():
+    t = timeline(4e-9)
+    y = 0.2 * np.sin(2 * np.pi * 4e9 * t)
+    # A^2 / 2 over 2 ns
+    energies = measure.slot_energies(t, y, [1e-9], 2e-9)
+    assert energies[0] == pytest.approx(0.02 * 2e-9, rel=0.01)
+    with pytest.raises(MeasurementError, match="outside"):
+        measure.slot_energies(t, y, [3e-9], 2e-9)
+
+
 def test_bit_errors_need_a_one_and_matching_lengths():
     with pytest.raises(MeasurementError):
         measure.bit_errors([1.0, 2.0], [0, 0])
@@ -195,44 +280,83 @@ def test_bit_errors_need_a_one_and_matching_lengths():
 def test_worst_vpp_takes_the_smallest_pulse_in_either_order(amplitudes):
     t, y, starts = pattern_signal(amplitudes)
     assert measure.worst_vpp(t, y, starts, 2e-9) == pytest.approx(0.2, rel=0.05)
+    with pytest.raises(MeasurementError, match="no samples"):
+        measure.worst_vpp(t, y, [20e-9], 2e-9)
 
 
 def test_leak_db_against_known_energies():
     t = timeline(4e-9)
     gate = ramp_pulse(t, 1e-9, 2e-9, 1e-12)
-    inside = 0.2 * np.sin(2 * np.pi * 4.3e9 * t) * (gate > 0.6)
-    outside = 0.02 * np.sin(2 * np.pi * 4.3e9 * t) * (gate <= 0.6)
+    inside = 0.2 * np.sin(2 * np.pi * 4.3e9 * t) * (gate > 0.3)
+    outside = 0.02 * np.sin(2 * np.pi * 4.3e9 * t) * (gate <= 0.3)
     # 20 dB of amplitude and three times the time outside: -20 + 4.8 dB
-    assert measure.leak_db(t, inside + outside, gate, 0.6) == pytest.approx(-15.2, abs=0.2)
+    assert measure.leak_db(t, inside + outside, gate, 0.3) == pytest.approx(-15.2, abs=0.2)
 
 
-def test_leak_db_needs_energy_in_the_window():
+def test_leak_db_splits_at_its_threshold():
+    # gate ramps over 1 ns, so the window at 0.3 V is 2.5 ns and at 0.9 V
+    # 1.5 ns, out of 6 ns
+    t = timeline(6e-9)
+    gate = ramp_pulse(t, 2e-9, 4e-9, 1e-9)
+    y = 0.1 * np.sin(2 * np.pi * 4.3e9 * t)
+    low = measure.leak_db(t, y, gate, 0.3)
+    high = measure.leak_db(t, y, gate, 0.9)
+    assert low == pytest.approx(10 * np.log10(3.5 / 2.5), abs=0.05)
+    assert high == pytest.approx(10 * np.log10(4.5 / 1.5), abs=0.05)
+
+
+def test_leak_db_needs_energy_on_both_sides():
     t = timeline(4e-9)
     gate = ramp_pulse(t, 1e-9, 2e-9, 1e-12)
-    with pytest.raises(MeasurementError):
-        measure.leak_db(t, np.zeros_like(t), gate, 0.6)
+    with pytest.raises(MeasurementError, match="open"):
+        measure.leak_db(t, np.zeros_like(t), gate, 0.3)
+    inside = 0.2 * np.sin(2 * np.pi * 4.3e9 * t) * (gate > 0.3)
+    with pytest.raises(MeasurementError, match="shut"):
+        measure.leak_db(t, inside, gate, 0.3)
 
 
 def test_input_min_looks_only_outside_the_window():
     t = timeline(4e-9)
     gate = ramp_pulse(t, 1e-9, 2e-9, 1e-12)
-    switch_input = np.where(gate > 0.6, -0.45, -0.1)
+    switch_input = np.where(gate > 0.6, -0.45, np.where(t < 1e-9, -0.1, 0.3))
     assert measure.input_min(t, switch_input, gate, 0.6) == pytest.approx(-0.1)
     with pytest.raises(MeasurementError):
         measure.input_min(t, switch_input, np.full_like(t, 1.2), 0.6)
 
 
-@pytest.mark.parametrize("offsets", [(0.05, -0.02), (-0.02, 0.05), (-0.05, 0.02)])
-def test_park_error_keeps_the_largest_with_its_sign(offsets):
+@pytest.mark.parametrize("offsets", [(0.04, -0.02), (-0.02, 0.04), (-0.04, 0.02)])
+def test_opening_step_keeps_the_largest_with_its_sign(offsets):
     t = timeline(6e-9)
     period = 1 / 4.3e9
-    run = ramp_pulse(t, 0.5e-9, 1.5e-9, 20e-12) + ramp_pulse(t, 3e-9, 4e-9, 20e-12)
+    gate = ramp_pulse(t, 1e-9, 2e-9, 50e-12) + ramp_pulse(t, 3e-9, 4e-9, 50e-12)
     ripple = 0.25 * np.sin(2 * np.pi * 4.3e9 * t)
-    across = np.where(run > 0.6, 0.6 + ripple, 0.0)
-    across = np.where((t >= 1.5e-9) & (t < 3e-9), 0.6 + offsets[0], across)
-    across = np.where(t >= 4e-9, 0.6 + offsets[1], across)
+    offset = np.where(t < 2.5e-9, offsets[0], offsets[1])
+    switch_input = ripple + offset
     expected = max(offsets, key=abs)
-    assert measure.park_error(t, across, run, 0.6, period) == pytest.approx(expected, abs=0.01)
+    assert measure.opening_step(t, switch_input, gate, 0.45, period) == pytest.approx(
+        expected, abs=0.003)
+
+
+def test_opening_step_needs_a_full_period():
+    t = timeline(2e-9)
+    gate = ramp_pulse(t, 1.9e-9, 3e-9, 20e-12)
+    with pytest.raises(MeasurementError, match="too close"):
+        measure.opening_step(t, np.zeros_like(t), gate, 0.45, 1 / 4.3e9)
+    with pytest.raises(MeasurementError, match="never opens"):
+        measure.opening_step(t, np.zeros_like(t), np.zeros_like(t), 0.45, 1 / 4.3e9)
+
+
+def test_gate_stress_takes_the_worst_terminal():
+    t = timeline(2e-9)
+    gate = ramp_pulse(t, 0.5e-9, 1.5e-9, 20e-12, high=1.26)
+    source = np.where(gate > 0.6, 0.1, -0.3)
+    drain = np.where(gate > 0.6, 0.2, 0.0)
+    # gate low against a source at -0.3 V, gate high against 0.1 V
+    assert measure.gate_stress(gate, [source, drain]) == pytest.approx(1.16, abs=1e-3)
+    assert measure.gate_stress(gate, [drain, source]) == pytest.approx(1.16, abs=1e-3)
+    assert measure.gate_stress(gate, [np.full_like(t, -0.5)]) == pytest.approx(1.76, abs=1e-3)
+    with pytest.raises(MeasurementError):
+        measure.gate_stress(gate, [])
 
 
 # ----------------------------------------------------------------------------

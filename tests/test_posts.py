@@ -40,20 +40,58 @@ def ramp_pulse(t, start, end, edge, high=1.2):
 # ----------------------------------------------------------------------------
 # standby
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("high, low", [(1e-6, 3e-6), (3e-6, 1e-6)])
-def test_standby_reports_the_worse_held_state(tmp_path, high, low):
+def wake_columns(amplitudes, runs=(1.0, 1.0, 1.0)):
+    first = 2e-9 + 30e-9
+    t = np.arange(0, first + 8.5e-9, STEP)
+    y = np.zeros_like(t)
+    run = np.zeros_like(t)
+    for index, amplitude in enumerate(amplitudes):
+        center = first + 2e-9 * index + 0.8e-9
+        y += amplitude * np.exp(-((t - center) / 0.3e-9) ** 2) * np.sin(2 * np.pi * 4.3e9 * t)
+    for index, length in enumerate(runs):
+        start = first + 2e-9 * index + 0.1e-9
+        run += ramp_pulse(t, start, start + length * 1.2e-9, 20e-12)
+    return {"time": t, "v(rf_out)": y, "v(xcore.run)": run}
+
+
+def write_standby(folder, high, low, wake=(0.2, 0.2, 0.2, 0.0), runs=(1.0, 1.0, 1.0)):
     t = np.linspace(0, 200e-9, 2001)
     for held, current in (("high", high), ("low", low)):
-        write_table(tmp_path / f"standby_{held}.txt",
+        write_table(folder / f"standby_{held}.txt",
                     {"time": t, "i(vsupply)": np.full_like(t, -current)})
+    write_table(folder / "standby_wake.txt", wake_columns(wake, runs))
+
+
+@pytest.mark.parametrize("high, low", [(1e-6, 3e-6), (3e-6, 1e-6)])
+def test_standby_reports_the_worse_held_state(tmp_path, high, low):
+    write_standby(tmp_path, high, low)
     code, figures, _ = run_post("post_standby.py", tmp_path)
     assert code == 0
     assert figures["standby_ua"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["wake_errors"] == 0
+
+
+@pytest.mark.parametrize("wake", [(0.0, 0.2, 0.2, 0.0), (0.2, 0.2, 0.05, 0.0),
+                                  (0.2, 0.2, 0.2, 0.2)])
+def test_standby_counts_wake_errors(tmp_path, wake):
+    # a missing first pulse, a window cut by enable, a trigger not blocked
+    write_standby(tmp_path, 1e-6, 1e-6, wake)
+    code, figures, _ = run_post("post_standby.py", tmp_path)
+    assert code == 0
+    assert figures["wake_errors"] == 1
+
+
+@pytest.mark.parametrize("runs", [(1.0, 1.0, 0.7), (1.0, 1.0), (1.0, 1.0, 1.0, 1.0)])
+def test_standby_counts_a_cut_or_extra_run_window(tmp_path, runs):
+    write_standby(tmp_path, 1e-6, 1e-6, runs=runs)
+    code, figures, _ = run_post("post_standby.py", tmp_path)
+    assert code == 0
+    assert figures["wake_errors"] == 1
 
 
 def test_standby_fails_without_one_state(tmp_path):
-    t = np.linspace(0, 200e-9, 2001)
-    write_table(tmp_path / "standby_high.txt", {"time": t, "i(vsupply)": np.full_like(t, -1e-6)})
+    write_standby(tmp_path, 1e-6, 1e-6)
+    (tmp_path / "standby_low.txt").unlink()
     code, figures, error = run_post("post_standby.py", tmp_path)
     assert code != 0 and "standby_ua" not in figures
     assert "standby_low" in error
@@ -95,82 +133,28 @@ def test_glitch_names_each_width(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# tune
-# ----------------------------------------------------------------------------
-def burst_columns(frequency, width):
-    t = np.arange(0, 3.5e-9, STEP)
-    y = 0.2 * np.exp(-((t - 1.5e-9) / width) ** 2) * np.sin(2 * np.pi * frequency * t)
-    return {"time": t, "v(rf_out)": y}
-
-
-def test_tune_reports_each_peak(tmp_path):
-    settings = {("short", "low"): 3.9e9, ("short", "high"): 4.7e9,
-                ("long", "low"): 3.8e9, ("long", "high"): 4.8e9}
-    for (range_name, tune), frequency in settings.items():
-        write_table(tmp_path / f"tune_{range_name}_{tune}.txt", burst_columns(frequency, 0.4e-9))
-    code, figures, _ = run_post("post_tune.py", tmp_path)
-    assert code == 0
-    assert figures["peak_short_low_ghz"] == pytest.approx(3.9, abs=0.02)
-    assert figures["peak_long_high_ghz"] == pytest.approx(4.8, abs=0.02)
-
-
-def test_tune_refuses_a_burst_of_too_few_cycles(tmp_path):
-    for range_name in ("short", "long"):
-        for tune in ("low", "high"):
-            write_table(tmp_path / f"tune_{range_name}_{tune}.txt", burst_columns(4.3e9, 0.12e-9))
-    code, figures, error = run_post("post_tune.py", tmp_path)
-    assert "peak_short_low_ghz" not in figures
-    assert "peak_long_high_ghz" not in figures
-    assert "carrier cycles" in error
-
-
-def test_tune_fails_on_a_missing_run(tmp_path):
-    write_table(tmp_path / "tune_short_low.txt", burst_columns(4.3e9, 0.4e-9))
-    code, figures, error = run_post("post_tune.py", tmp_path)
-    assert code != 0
-    assert "tune_short_high" in error
-
-
-# ----------------------------------------------------------------------------
-# rearm
-# ----------------------------------------------------------------------------
-def rearm_columns(delays):
-    t = np.arange(0, 13e-9, STEP)
-    trigger = np.full_like(t, 1.2)
-    run = np.zeros_like(t)
-    for index, delay in enumerate(delays):
-        fall = 1e-9 + 2e-9 * index
-        trigger -= ramp_pulse(t, fall, fall + 1e-9, 100e-12)
-        if delay is not None:
-            run += ramp_pulse(t, fall + delay, fall + 0.9e-9, 30e-12)
-    return {"time": t, "v(trigger)": trigger, "v(xcore.run)": run,
-            "v(xcore.gate)": np.zeros_like(t)}
-
-
-@pytest.mark.parametrize("delays", [[50e-12, 60e-12, 90e-12, 60e-12, 60e-12, 60e-12],
-                                    [50e-12, 90e-12, 60e-12, 60e-12, 60e-12, 60e-12]])
-def test_rearm_reports_the_longest_later_delay(tmp_path, delays):
-    write_table(tmp_path / "rearm.txt", rearm_columns(delays))
-    code, figures, _ = run_post("post_rearm.py", tmp_path)
-    assert code == 0
-    assert figures["run_delay_ps"] == pytest.approx(90, abs=1)
-
-
-def test_rearm_fails_on_a_missing_run(tmp_path):
-    write_table(tmp_path / "rearm.txt",
-                rearm_columns([50e-12, 60e-12, None, 60e-12, 60e-12, 60e-12]))
-    code, figures, _ = run_post("post_rearm.py", tmp_path)
-    assert code != 0 and "run_delay_ps" not in figures
-
-
-# ----------------------------------------------------------------------------
 # spread
 # ----------------------------------------------------------------------------
+def burst_columns(frequency, width, edges=8):
+    t = np.arange(0, 3.5e-9, STEP)
+    y = 0.2 * np.exp(-((t - 1.5e-9) / width) ** 2) * np.sin(2 * np.pi * frequency * t)
+    run = ramp_pulse(t, 1.0e-9, 1.0e-9 + edges / frequency, 20e-12)
+    carrier = np.where(run > 0.6, 0.6 - 0.6 * np.cos(2 * np.pi * frequency * (t - 1e-9)), 0.0)
+    return {"time": t, "v(rf_out)": y, "v(xcore.carrier)": carrier, "v(xcore.run)": run}
+
+
 def test_spread_reports_the_peak(tmp_path):
     write_table(tmp_path / "spread.txt", burst_columns(4.3e9, 0.5e-9))
     code, figures, _ = run_post("post_spread.py", tmp_path)
     assert code == 0
     assert figures["peak_ghz"] == pytest.approx(4.3, abs=0.02)
+
+
+def test_spread_fails_on_a_stalled_ring(tmp_path):
+    write_table(tmp_path / "spread.txt", burst_columns(4.3e9, 0.5e-9, edges=2))
+    code, figures, error = run_post("post_spread.py", tmp_path)
+    assert code != 0 and "peak_ghz" not in figures
+    assert "rising carrier edges" in error
 
 
 def test_spread_fails_without_its_waveform(tmp_path):

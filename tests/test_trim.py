@@ -40,8 +40,17 @@ def test_search_stops_after_its_count():
         trim.search(lambda volts: 0.0 if volts < 0.9 else 1.0, 0.5, 0.65, 1.2, 0.001, rising=True)
 
 
-def test_tune_floor_comes_from_the_conditions():
-    assert 0.5 < trim.tune_floor() < 0.8
+def test_floors_come_from_the_conditions():
+    assert 0.4 < trim.ring_floor() < 0.8
+    assert 0.4 < trim.glitch_floor() < 0.8
+
+
+def test_a_garbled_condition_fails(tmp_path):
+    path = tmp_path / "conditions.spice"
+    path.write_text(".param ring_floor = low\n.param glitch_floor = 1e\n")
+    for name in ("ring_floor", "glitch_floor", "wake_time"):
+        with pytest.raises(SimulationError, match=name):
+            trim.condition(name, path)
 
 
 def test_search_widens_a_guess_that_misses():
@@ -58,16 +67,30 @@ def test_search_widens_upwards_on_a_falling_curve():
     assert 1.2 in calls
 
 
-def test_ring_searches_share_their_bracket(monkeypatch):
+def ring_curve(monkeypatch):
     calls = []
 
     def frequency(corner, volts):
         calls.append(volts)
-        return 3.0e9 + 2.5e9 * (volts - 0.65) ** 0.7
+        return 3.0e9 + 2.5e9 * (volts - 0.5) ** 0.7
     monkeypatch.setattr(trim, "carrier_frequency", frequency)
+    monkeypatch.setattr(trim, "ring_floor", lambda: 0.5)
+    return frequency, calls
+
+
+def test_ring_searches_share_their_runs(monkeypatch):
+    frequency, calls = ring_curve(monkeypatch)
     corner = type("Corner", (), {"vdd": 1.2})()
     known = {}
     for target in (4.0e9, 4.3e9, 4.6e9):
-        volts = trim.ring_tune_for(corner, target, known)
+        volts, reached = trim.ring_tune_for(corner, target, known)
+        assert reached
         assert frequency(corner, volts) == pytest.approx(target, rel=0.005)
-    assert calls.count(trim.RING_GUESS[0]) == 1
+    assert calls.count(0.5) == 1 and calls.count(1.2) == 1
+
+
+@pytest.mark.parametrize("target, volts", [(6.0e9, 1.2), (2.5e9, 0.5)])
+def test_ring_out_of_range_takes_the_nearest_end(monkeypatch, target, volts):
+    ring_curve(monkeypatch)
+    corner = type("Corner", (), {"vdd": 1.2})()
+    assert trim.ring_tune_for(corner, target) == (volts, False)
