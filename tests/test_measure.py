@@ -49,8 +49,26 @@ def test_spectral_peak_finds_the_carrier(frequency):
 
 def test_spectral_peak_needs_energy():
     t = timeline(2e-9)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="no spectral energy"):
         measure.spectral_peak(t, np.zeros_like(t))
+
+
+def test_spectrum_keeps_the_energy():
+    # Parseval: twice the one-sided density summed over frequency is the
+    # energy of the signal
+    t = timeline(4e-9)
+    y = burst(t, 4.3e9, 2e-9, 0.4e-9)
+    frequency, density = measure.spectrum(t, y)
+    energy = np.sum(y ** 2) * STEP
+    assert 2 * np.sum(density) * (frequency[1] - frequency[0]) == pytest.approx(energy, rel=0.01)
+
+
+def test_spectrum_and_resample_refuse_bad_input():
+    with pytest.raises(MeasurementError, match="too short"):
+        measure.resample([0.0], [0.0])
+    t = timeline(4e-9)
+    with pytest.raises(MeasurementError, match="exceed"):
+        measure.spectrum(t, np.zeros_like(t), points=1024)
 
 
 def test_bandwidth_of_a_gaussian_burst():
@@ -60,6 +78,14 @@ def test_bandwidth_of_a_gaussian_burst():
     y = burst(t, 4.3e9, 3e-9, width)
     expected = 2 * np.sqrt(np.log(10) / 2) / (np.pi * width)
     assert measure.bandwidth(t, y) == pytest.approx(expected, rel=0.01)
+
+
+def test_bandwidth_refuses_a_band_that_never_drops():
+    t = timeline(4e-9)
+    with pytest.raises(MeasurementError, match="no spectral energy"):
+        measure.bandwidth(t, np.zeros_like(t))
+    with pytest.raises(MeasurementError, match="does not fall"):
+        measure.bandwidth(t, burst(t, 4.3e9, 2e-9, 0.02e-9))
 
 
 def test_bandwidth_halves_when_the_burst_doubles():
@@ -190,7 +216,7 @@ def test_startup_waits_for_a_full_swing():
     assert weak == pytest.approx(clean + 1 / 4.3e9, abs=5e-12)
 
 
-@pytest.mark.parametrize("held", [0.3, 0.7])
+@pytest.mark.parametrize("held", [0.08, 0.3, 0.7])
 def test_startup_does_not_count_a_floating_level(held):
     # a level left floating counts for nothing, so the first swing runs from
     # the first maximum to the first minimum
@@ -337,6 +363,16 @@ def test_opening_step_keeps_the_largest_with_its_sign(offsets):
         expected, abs=0.003)
 
 
+def test_opening_step_averages_one_period():
+    # an input decaying from 0.1 V with 100 ps averages 0.0388 V over one
+    # period of 4.3 GHz
+    t = timeline(3e-9)
+    gate = ramp_pulse(t, 1e-9, 2.5e-9, 20e-12)
+    switch_input = np.where(t >= 1e-9, 0.1 * np.exp(-(t - 1e-9) / 100e-12), 0.0)
+    step = measure.opening_step(t, switch_input, gate, 0.45, 1 / 4.3e9)
+    assert step == pytest.approx(0.0388, abs=0.001)
+
+
 def test_opening_step_needs_a_full_period():
     t = timeline(2e-9)
     gate = ramp_pulse(t, 1.9e-9, 3e-9, 20e-12)
@@ -355,6 +391,8 @@ def test_gate_stress_takes_the_worst_terminal():
     assert measure.gate_stress(gate, [source, drain]) == pytest.approx(1.16, abs=1e-3)
     assert measure.gate_stress(gate, [drain, source]) == pytest.approx(1.16, abs=1e-3)
     assert measure.gate_stress(gate, [np.full_like(t, -0.5)]) == pytest.approx(1.76, abs=1e-3)
+    # a terminal above the gate counts too
+    assert measure.gate_stress(gate, [np.full_like(t, 1.5)]) == pytest.approx(1.5, abs=1e-3)
     with pytest.raises(MeasurementError):
         measure.gate_stress(gate, [])
 
@@ -384,6 +422,14 @@ def test_edge_delays_pair_each_cause_with_its_effect():
     assert delays == pytest.approx([60e-12, 90e-12], abs=1e-12)
 
 
+def test_edge_delays_take_the_first_effect():
+    t = timeline(4e-9)
+    cause = 1.2 - ramp_pulse(t, 1e-9, 3e-9, 50e-12)
+    effect = ramp_pulse(t, 1.06e-9, 1.5e-9, 20e-12) + ramp_pulse(t, 2e-9, 2.5e-9, 20e-12)
+    assert measure.edge_delays(t, cause, "fall", effect, "rise", 0.6) == pytest.approx(
+        [60e-12], abs=1e-12)
+
+
 def test_edge_delays_fail_on_a_missing_effect():
     t = timeline(6e-9)
     cause = 1.2 - ramp_pulse(t, 1e-9, 2e-9, 50e-12) - ramp_pulse(t, 3e-9, 4e-9, 50e-12)
@@ -400,3 +446,15 @@ def test_burst_frequency_pools_short_bursts():
     assert measure.burst_frequency(t, carrier, windows, 0.6) == pytest.approx(4.3e9, rel=0.005)
     with pytest.raises(MeasurementError, match="carrier periods"):
         measure.burst_frequency(t, carrier, windows[:1], 0.6, skip=2)
+
+
+def test_burst_frequency_skips_each_first_edge():
+    # each burst's first rise comes 90 ps late
+    t = timeline(6e-9)
+    run = ramp_pulse(t, 0.99e-9, 2.5e-9, 20e-12) + ramp_pulse(t, 2.99e-9, 4.5e-9, 20e-12)
+    carrier = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * 4.3e9 * (t - 1e-9)))
+    for start in (1e-9, 3e-9):
+        carrier[(t >= start - 0.005e-9) & (t < start + 0.09e-9)] = 0.0
+    carrier = np.where(run > 0.6, carrier, 0.0)
+    windows = measure.high_windows(t, run, 0.6)
+    assert measure.burst_frequency(t, carrier, windows, 0.6) == pytest.approx(4.3e9, rel=0.005)
