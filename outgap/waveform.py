@@ -1,10 +1,6 @@
 # ============================================================================
 # waveform.py    Reader for ngspice wrdata tables
 # ============================================================================
-"""Tables written by ngspice's ``wrdata`` with ``wr_vecnames`` and
-``wr_singlescale`` set: one header line of vector names, then one row of
-numbers a time point."""
-
 from pathlib import Path
 
 import numpy as np
