@@ -6,9 +6,9 @@
 .include benches/conditions.spice
 
 * Pins
-* 0.90 V is the ring tune of the 4.3 GHz setting at tt.
+* 0.67 V is the ring tune of the 4.3 GHz setting at tt.
 .param range_level       = {vdd}
-.param ring_tune_level   = 0.90
+.param ring_tune_level   = 0.67
 .param glitch_tune_level = {glitch_floor}
 
 * One pulse
