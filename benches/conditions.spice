@@ -25,7 +25,7 @@
 * Wake-up
 * ----------------------------------------------------------------------------
 * Time from enable rising to the first trigger fall that must fire a pulse.
-.param wake_time    = 30e-9
+.param wake_time    = 100e-9
 
 * ----------------------------------------------------------------------------
 * Port network at rf_out

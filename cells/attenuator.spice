@@ -20,6 +20,11 @@ Xswitch     sw_in  gate   rf_out vss  sg13_lv_nmos w=32u l=0.13u ng=16   $ 30 oh
 * ----------------------------------------------------------------------------
 * Input clamp
 * ----------------------------------------------------------------------------
-Xclamp      sw_in  gate_b vss    vss  sg13_lv_nmos w=30u l=0.13u ng=15   $ sw_in above -0.25 V at ff_hot, 100 ohm drive
+Xclamp      sw_in  gate_b vss    vss  sg13_lv_nmos w=30u l=0.13u ng=15   $ 100 ps time constant with the buffer at tt
+
+* ----------------------------------------------------------------------------
+* Wire estimate
+* ----------------------------------------------------------------------------
+Xwsw        sw_in  vss    cparasitic c=4f                     $ top plate to switch and clamp
 
 .ends attenuator

@@ -1,140 +1,145 @@
 * ============================================================================
-* edge_chain.spice    Trigger sharpening and carrier-synchronous run control
+* edge_chain.spice    Run window control and delayed glitch fire
 * ============================================================================
 
-.subckt edge_chain trigger enable line carrier fire_b run run_b vdd vss
+.subckt edge_chain trigger enable line gate_b fire_b run run_b active vdd vss
 
 * ----------------------------------------------------------------------------
-* Trigger and enable inputs
+* Effective enable
 * ----------------------------------------------------------------------------
-Xt1p  trig_b  trigger  vdd  vdd  sg13_lv_pmos  w=6u    l=0.13u  ng=4   $ drives stop and fire_b gates at FO 2.5
-Xt1n  trig_b  trigger  vss  vss  sg13_lv_nmos  w=3u    l=0.13u  ng=2   $ half of the PMOS for a centred trip point
+* active = enable or run, so an enable fall waits for run to fall and a
+* window is never cut. run_b stands in for run because it carries the large
+* driver, and the extra gate load there costs nothing.
+Xa1p  enable_b  enable    vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=2    $ static input
+Xa1n  enable_b  enable    vss   vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2    $ half of the PMOS
+Xa2p  active    enable_b  vdd   vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=4    $ wakes the bias at once
+Xa3p  active    run_b     vdd   vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=4    $ holds active through a window
+Xa2n  active    enable_b  a1    vss  sg13_lv_nmos  w=24u   l=0.13u  ng=6    $ series pair, quick fall after the window
+Xa3n  a1        run_b     vss   vss  sg13_lv_nmos  w=24u   l=0.13u  ng=6    $ same as the upper device
+Xwe1  enable_b  vss       cparasitic c=1f
 
-Xe1p  en_b    enable   vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1   $ small load on the enable pin
-Xe1n  en_b    enable   vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1   $ half of the PMOS
-Xe2p  en      en_b     vdd  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2   $ en fans out to three gates
-Xe2n  en      en_b     vss  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1   $ half of the PMOS
+* ----------------------------------------------------------------------------
+* Trigger-side stop
+* ----------------------------------------------------------------------------
+* hold_a rises a hold after fire_b rises and arms the pull-down on go that
+* the trigger completes.
+Xh1p  late_b    fire_b    vdd   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4    $ fast release on fire_b fall
+Xh1n  late_b    fire_b    vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2    $ sets the hold with the next stage
+Xh2p  hold_a    late_b    vdd   vdd  sg13_lv_pmos  w=64u   l=0.13u  ng=16   $ 200 fF of go pull-down gates
+Xh2n  hold_a    late_b    vss   vss  sg13_lv_nmos  w=24u   l=0.13u  ng=6    $ releases before the next trigger rise
+Xwh1  late_b    vss       cparasitic c=1f
+Xwh2  hold_a    vss       cparasitic c=2f
+
+* ----------------------------------------------------------------------------
+* Window-end stop
+* ----------------------------------------------------------------------------
+* hold_b = line and gate_b and not fire_b, or not active. The fire_b term
+* lets a trigger fall restart the ring while line is still returning.
+Xf1p  fire_bb   fire_b    vdd   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4    $ fast release of hold_b
+Xf1n  fire_bb   fire_b    vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2    $ half of the PMOS
+Xl1p  line_b    line      vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ light load on line
+Xl1n  line_b    line      vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1    $ trips early on the slow line rise
+Xl2p  line_d    line_b    vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=2    $ drives the end gate
+Xl2n  line_d    line_b    vss   vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2    $ half of the PMOS
+Xwf1  fire_bb   vss       cparasitic c=1f
+Xwl1  line_b    vss       cparasitic c=1f
+Xwl2  line_d    vss       cparasitic c=1f
+
+Xe1p  end_b     line_d    vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=2    $ one pull-up for each input
+Xe2p  end_b     gate_b    vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=2    $ as above
+Xe3p  end_b     fire_bb   vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=2    $ release on fire_b rise
+Xe1n  end_b     gate_b    e1    vss  sg13_lv_nmos  w=16u   l=0.13u  ng=4    $ last arrival next to the output
+Xe2n  e1        line_d    e2    vss  sg13_lv_nmos  w=16u   l=0.13u  ng=4    $ three-stack
+Xe3n  e2        fire_bb   vss   vss  sg13_lv_nmos  w=16u   l=0.13u  ng=4    $ three-stack
+Xm1p  end       end_b     vdd   vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=4    $ taper into the hold_b gate
+Xm1n  end       end_b     vss   vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2    $ half of the PMOS
+Xm2p  end_d     end       vdd   vdd  sg13_lv_pmos  w=36u   l=0.13u  ng=12   $ taper into the hold_b gate
+Xm2n  end_d     end       vss   vss  sg13_lv_nmos  w=18u   l=0.13u  ng=6    $ half of the PMOS
+Xweb  end_b     vss       cparasitic c=2f
+Xwen  end       vss       cparasitic c=1f
+Xwed  end_d     vss       cparasitic c=2f
+
+Xj1p  hold_b    end_d     vdd   vdd  sg13_lv_pmos  w=80u   l=0.13u  ng=20   $ 0.9 pF of go gates
+Xj2p  hold_b    active    vdd   vdd  sg13_lv_pmos  w=100u  l=0.13u  ng=25   $ hold_b up within 200 ps of active falling
+Xj1n  hold_b    end_d     j1    vss  sg13_lv_nmos  w=100u  l=0.13u  ng=25   $ release before the next trigger, ss
+Xj2n  j1        active    vss   vss  sg13_lv_nmos  w=100u  l=0.13u  ng=25   $ same as the upper device
+Xwhb  hold_b    vss       cparasitic c=2f
+
+* ----------------------------------------------------------------------------
+* Run gate
+* ----------------------------------------------------------------------------
+* go = not(trigger and hold_a, or hold_b). Between fire_b rising and hold_a
+* rising, with trigger high, neither network conducts and go keeps its level
+* on its own 0.7 pF for about 120 ps. The trigger pin drives the pull-up
+* directly, so trigger-to-run_b is two stages.
+Xg1p  g1        hold_b    vdd   vdd  sg13_lv_pmos  w=640u  l=0.15u  ng=200 $ 0.15 um gate, 0.4 uA less standby leakage
+Xg2p  go        trigger   g1    vdd  sg13_lv_pmos  w=540u  l=0.13u  ng=180 $ last arrival next to the output
+Xg3p  go        fire_b    g1    vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4    $ holds go through a trigger rise
+Xg1n  go        trigger   g2    vss  sg13_lv_nmos  w=180u  l=0.13u  ng=60   $ run_b rise within 40 ps
+Xg2n  g2        hold_a    vss   vss  sg13_lv_nmos  w=180u  l=0.13u  ng=60   $ same as the upper device
+Xg3n  go        hold_b    vss   vss  sg13_lv_nmos  w=140u  l=0.13u  ng=60   $ window-end stop
+Xwgo  go        vss       cparasitic c=4f
+
+* ----------------------------------------------------------------------------
+* run_b driver
+* ----------------------------------------------------------------------------
+Xb1p  run_b     go        vdd   vdd  sg13_lv_pmos  w=460u  l=0.13u  ng=130 $ 40 ps rise into the ring switch, ss
+Xb1n  run_b     go        vss   vss  sg13_lv_nmos  w=260u  l=0.13u  ng=130 $ 40 ps fall into the ring switch, ss
+
+* ----------------------------------------------------------------------------
+* run driver
+* ----------------------------------------------------------------------------
+* A small copy of the run gate and two inverters match run to run_b within
+* 10 ps at every corner.
+Xk1p  k1        hold_b    vdd   vdd  sg13_lv_pmos  w=72u   l=0.15u  ng=24   $ as the run gate
+Xk2p  go_run    trigger   k1    vdd  sg13_lv_pmos  w=60u   l=0.13u  ng=20   $ as the run gate
+Xk3p  go_run    fire_b    k1    vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ as the run gate
+Xk1n  go_run    trigger   k2    vss  sg13_lv_nmos  w=16u   l=0.13u  ng=2    $ sets the run fall against run_b
+Xk2n  k2        hold_a    vss   vss  sg13_lv_nmos  w=16u   l=0.13u  ng=2    $ same as the upper device
+Xk3n  go_run    hold_b    vss   vss  sg13_lv_nmos  w=16u   l=0.13u  ng=2    $ window-end stop
+Xc1p  run_i     go_run    vdd   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4    $ delay matched to the run_b driver
+Xc1n  run_i     go_run    vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2    $ half of the PMOS
+Xc2p  run       run_i     vdd   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=8    $ 20 ps edges on the wire
+Xc2n  run       run_i     vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4    $ half of the PMOS
+Xwgr  go_run    vss       cparasitic c=2f
+Xwri  run_i     vss       cparasitic c=2f
+
+* ----------------------------------------------------------------------------
+* Fire input
+* ----------------------------------------------------------------------------
+* fire_b is the trigger gated by active, so it stays high in standby
+* whatever the trigger does.
+Xt1p  trig_b    trigger   vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ small load on the pin
+Xt1n  trig_b    trigger   vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1    $ half of the PMOS
+Xn1p  fire_a    trig_b    vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ NAND with active
+Xn2p  fire_a    active    vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ holds fire_b high in standby
+Xn1n  fire_a    trig_b    n1    vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1    $ series pair
+Xn2n  n1        active    vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1    $ same as the upper device
+Xd1p  fire_c    fire_a    vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ drives the pre-roll stage
+Xd1n  fire_c    fire_a    vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1    $ half of the PMOS
+Xwt1  trig_b    vss       cparasitic c=1f
+Xwn1  fire_a    vss       cparasitic c=1f
+Xwd1  fire_c    vss       cparasitic c=1f
+
+* ----------------------------------------------------------------------------
+* Pre-roll delay
+* ----------------------------------------------------------------------------
+* Half-micron devices charge a MIM capacitor. Their current follows
+* mobility like the buffer and clamp resistance, so the delay tracks the DC
+* block's time constant (1.8 from ff_hot to ss_hot) better than minimum-length
+* gates (2.1), and the pre-roll stays over 3.5 time constants at every corner.
+Xrp   fire_r    fire_c    vdd   vdd  sg13_lv_pmos  w=4u    l=0.5u   ng=1    $ fire_b rise, matched to the fall
+Xrn   fire_r    fire_c    vss   vss  sg13_lv_nmos  w=1u    l=0.5u   ng=1    $ fire_b fall, sets the pre-roll
+Xrc   fire_r    vss       cap_cmim   w=2u    l=2u                           $ 6 fF, 300 ps pre-roll at ff_hot
+Xwrc  fire_r    vss       cparasitic c=2f
 
 * ----------------------------------------------------------------------------
 * fire_b driver
 * ----------------------------------------------------------------------------
-Xf1p  fire_e  trig_b   vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1   $ light, the delay chain follows
-Xf2p  fire_e  en       vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1   $ holds fire_b high in standby
-Xf1n  fire_e  trig_b   f1   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1   $ stacked pair
-Xf2n  f1      en       vss  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1   $ same as the upper device
-
-* The glitch is held back about 200 ps (tt) so that the ring and buffer,
-* which start from the slower run path, fill the window from its opening.
-Xd1p  fd1     fire_e   vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1   $ delay stage
-Xd1n  fd1     fire_e   vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   $ delay stage
-Xd1w  fd1     vss      cparasitic c=6f                                 $ sets the stage delay
-Xd2p  fd2     fd1      vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1   $ delay stage
-Xd2n  fd2     fd1      vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   $ delay stage
-Xd2w  fd2     vss      cparasitic c=6f                                 $ sets the stage delay
-Xd3p  fd3     fd2      vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1   $ delay stage
-Xd3n  fd3     fd2      vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1   $ delay stage
-Xd3w  fd3     vss      cparasitic c=6f                                 $ sets the stage delay
-Xd4p  fire_b  fd3      vdd  vdd  sg13_lv_pmos  w=6u    l=0.13u  ng=4   $ 36 fF of delay line and NOR load
-Xd4n  fire_b  fd3      vss  vss  sg13_lv_nmos  w=3u    l=0.13u  ng=2   $ half of the PMOS
-
-* ----------------------------------------------------------------------------
-* Line hold
-* ----------------------------------------------------------------------------
-* Only the rising edge of line is delayed. The weak pull-down slows ld, and
-* the NAND releases held_b as soon as line falls, so the hold never blocks
-* the next trigger.
-Xl1p  ld      line     vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1   $ fast reset of the delay node
-Xl1n  ld      line     vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1   $ weak discharge sets the hold time
-Xl2p  ld_pos  ld       vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1   $ squares the slow ramp
-Xl2n  ld_pos  ld       vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1   $ half of the PMOS
-Xh1p  held_b  line     vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1   $ immediate release on line fall
-Xh2p  held_b  ld_pos   vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1   $ matches the line PMOS
-Xh1n  held_b  line     h1   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1   $ stacked pair for 12 fF of stop gate
-Xh2n  h1      ld_pos   vss  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1   $ same as the upper device
-
-* ----------------------------------------------------------------------------
-* Stop request
-* ----------------------------------------------------------------------------
-Xs1p  stop    trig_b   vdd  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2   $ request on trigger rise
-Xs2p  stop    en       vdd  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2   $ request in standby
-Xs3p  stop    held_b   vdd  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2   $ request after the line hold
-Xs1n  stop    trig_b   s1   vss  sg13_lv_nmos  w=12u   l=0.13u  ng=8   $ three-stack, fast release starts run
-Xs2n  s1      en       s2   vss  sg13_lv_nmos  w=12u   l=0.13u  ng=8   $ same as the upper device
-Xs3n  s2      held_b   vss  vss  sg13_lv_nmos  w=12u   l=0.13u  ng=8   $ same as the upper device
-Xs4p  stop_b  stop     vdd  vdd  sg13_lv_pmos  w=3u    l=0.13u  ng=2   $ drives the arm latch reset
-Xs4n  stop_b  stop     vss  vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1   $ half of the PMOS
-
-* ----------------------------------------------------------------------------
-* Stall timeout
-* ----------------------------------------------------------------------------
-* od_pos rises about 570 ps (tt) after a stop request and stays high until
-* the request clears. It forces run low when no carrier edge arrives, and it
-* must stay longer than one carrier period plus the sync delay at ff_hot.
-Xo1p  od      stop     vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1   $ fast reset of the delay node
-Xo1n  od      stop     vss  vss  sg13_lv_nmos  w=0.3u  l=0.5u   ng=1   $ weak discharge sets the timeout
-Xoc   od      vss      cap_cmim  w=5u    l=5u                          $ 37 fF for about two carrier periods
-Xo2p  od_pos  od       vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1   $ squares the slow ramp
-Xo2n  od_pos  od       vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1   $ half of the PMOS
-
-* ----------------------------------------------------------------------------
-* Carrier input and arm latch
-* ----------------------------------------------------------------------------
-* arm is set while stop and carrier are both high and cleared by stop low,
-* so the run latch acts on the first falling carrier edge after the request.
-Xc1p  car_b   carrier  vdd  vdd  sg13_lv_pmos  w=1.8u  l=0.13u  ng=1   $ rising car_b is the sync edge, about 5 fF input
-Xc1n  car_b   carrier  vss  vss  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1   $ sets arm on carrier rise
-
-Xa1p  a1      stop_b   vdd  vdd  sg13_lv_pmos  w=6u    l=0.13u  ng=4   $ arm must settle within half a period
-Xa2p  arm     car_b    a1   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2   $ set branch
-Xa3p  arm     arm_b    a1   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1   $ hold branch
-Xa1n  arm     stop_b   vss  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1   $ clear on stop low
-Xa2n  arm     car_b    a2   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   $ weak so a late set is not undone
-Xa3n  a2      arm_b    vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   $ same as the upper device
-Xa4p  arm_b   arm      vdd  vdd  sg13_lv_pmos  w=3u    l=0.13u  ng=2   $ fast feedback closes the latch
-Xa4n  arm_b   arm      vss  vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1   $ half of the PMOS
-
-* ----------------------------------------------------------------------------
-* Run latch
-* ----------------------------------------------------------------------------
-* live = not(stop and (arm and car_b or dead or od_pos) or en_b). The small
-* PMOS on arm, car_b, dead and od_pos only keep live high, so the sync stack
-* wins quickly and the dead feedback then holds live low.
-Xk1p  k1      en_b     vdd  vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4   $ run start path, 30 fF on live
-Xk2p  live    stop     k1   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4   $ same as the upper device
-Xk3p  k3      arm      k1   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1   $ keeper only
-Xk4p  k3      car_b    k1   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1   $ keeper only
-Xk5p  k5      dead     k3   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1   $ keeper only
-Xk6p  live    od_pos   k5   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1   $ keeper only
-Xk1n  live    en_b     vss  vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2   $ standby forces run low at once
-Xk2n  live    stop     k7   vss  sg13_lv_nmos  w=6u    l=0.13u  ng=4   $ sync stack, flips live in one car_b phase
-Xk3n  k7      arm      k8   vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2   $ sync stack
-Xk4n  k8      car_b    vss  vss  sg13_lv_nmos  w=6u    l=0.13u  ng=4   $ last-arriving input next to vss
-Xk5n  k7      dead     vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1   $ holds live low after the stop
-Xk6n  k7      od_pos   vss  vss  sg13_lv_nmos  w=3u    l=0.13u  ng=2   $ stall path overrides the keepers
-Xv1p  dead    live     vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1   $ high trip point closes the loop early
-Xv1n  dead    live     vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   $ weak side of the skewed inverter
-
-* ----------------------------------------------------------------------------
-* Output drivers
-* ----------------------------------------------------------------------------
-* run takes two inverters from nb and run_b a transmission gate and one
-* inverter. run_b carries the ring's 0.8 pF of switch gates and lags run by
-* about 35 ps at tt.
-Xv2p  nb      live     vdd  vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=4   $ isolates the latch from the drivers
-Xv2n  nb      live     vss  vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2   $ half of the PMOS
-
-Xr1p  ra1     nb       vdd  vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=4   $ matches the transmission gate delay
-Xr1n  ra1     nb       vss  vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2   $ half of the PMOS
-Xr2p  ra      ra1      vdd  vdd  sg13_lv_pmos  w=36u   l=0.13u  ng=12  $ FO 4 into the final stage
-Xr2n  ra      ra1      vss  vss  sg13_lv_nmos  w=18u   l=0.13u  ng=6   $ half of the PMOS
-Xr3p  run     ra       vdd  vdd  sg13_lv_pmos  w=60u   l=0.13u  ng=40  $ 40 ps edges into 80 fF at tt and ff
-Xr3n  run     ra       vss  vss  sg13_lv_nmos  w=30u   l=0.13u  ng=20  $ half of the PMOS
-
-Xbtn  nb      vdd      bt   vss  sg13_lv_nmos  w=5u    l=0.13u  ng=2   $ passes the falling edge like one inverter
-Xbtp  nb      vss      bt   vdd  sg13_lv_pmos  w=14u   l=0.13u  ng=6   $ wide to match the rising edge
-Xb2p  rb      bt       vdd  vdd  sg13_lv_pmos  w=36u   l=0.13u  ng=12  $ same as the run predriver
-Xb2n  rb      bt       vss  vss  sg13_lv_nmos  w=18u   l=0.13u  ng=6   $ half of the PMOS
-Xb3p  run_b   rb       vdd  vdd  sg13_lv_pmos  w=160u  l=0.13u  ng=40  $ drives the ring's switch gates
-Xb3n  run_b   rb       vss  vss  sg13_lv_nmos  w=80u   l=0.13u  ng=20  $ half of the PMOS
+Xd3p  fire_s    fire_r    vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2    $ squares the slow ramp
+Xd3n  fire_s    fire_r    vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1    $ half of the PMOS
+Xd4p  fire_b    fire_s    vdd   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=8    $ 70 fF of glitch and stop gates
+Xd4n  fire_b    fire_s    vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4    $ half of the PMOS
+Xwd3  fire_s    vss       cparasitic c=1f
 
 .ends edge_chain

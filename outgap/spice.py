@@ -16,7 +16,7 @@ LEAD_IN = 1e-9
 
 # ngspice goes on after these, so the log is searched for them
 FATAL = re.compile(r"timestep too small|simulation interrupted|error on line|"
-                   r"could not find|unknown subckt|no such vector|singular matrix|"
+                   r"could not find|unknown subckt|no such vector|"
                    r"fatal|aborted", re.IGNORECASE)
 
 

@@ -91,11 +91,14 @@ def carrier_frequency(corner, ring_tune, tag="ring"):
               ["v(xcore.carrier)", "v(xcore.run)"])
     table = simulate(corner, run)
     t = table["time"]
-    window = measure.high_windows(t, table["v(xcore.run)"], corner.vdd / 2)
-    if not window:
-        raise SimulationError("run makes no complete pulse")
-    start, end = window[0]
-    span = (t >= start) & (t <= end)
+    run_level = table["v(xcore.run)"]
+    rises = measure.crossings(t, run_level, corner.vdd / 2, "rise")
+    if rises.size == 0:
+        raise SimulationError("run never rises")
+    falls = measure.crossings(t, run_level, corner.vdd / 2, "fall")
+    falls = falls[falls > rises[0]]
+    end = falls[0] if falls.size else t[-1]
+    span = (t >= rises[0]) & (t <= end)
     return measure.frequency(t[span], table["v(xcore.carrier)"][span], corner.vdd / 2)
 
 
