@@ -11,7 +11,7 @@ from outgap.spice import Corner, Pins, Run, simulate, trigger_pwl
 from outgap.waveform import MeasurementError
 
 TRIGGER_LOW = 3e-9
-STOP = 4.6e-9
+STOP = 5.4e-9
 LOW_STEP = 0.05
 
 

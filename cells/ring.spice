@@ -8,6 +8,14 @@
 * port stays so the core's netlist and the edge chain keep one interface.
 
 * ----------------------------------------------------------------------------
+* Tune decoupling
+* ----------------------------------------------------------------------------
+* The starve drains kick the gates through Cgd when the ring starts, 60 mV
+* at ff_hot behind the pin's 10 kohm. The MIM takes that charge, so the
+* carrier holds its setting from the first cycle.
+Xdtune  ring_tune vss     cap_cmim   w=57.7u l=57.7u                       $ 5 pF, kick under 5 mV
+
+* ----------------------------------------------------------------------------
 * Stage 1, carrier to n1
 * ----------------------------------------------------------------------------
 Xps1  pq1     bias_p    vdd   vdd  sg13_lv_pmos w=1536u l=0.13u ng=512  $ near full gate, charge reservoir

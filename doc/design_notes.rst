@@ -125,3 +125,128 @@ The first circuit's buffer released ``drive`` with gated predrivers and a
 mid-supply keeper, so the DC block held the carrier's mean between bursts.
 That parked level made the start-up row unreachable (review finding R11)
 and was dropped with revision 3.
+
+3 Window timing
+===============
+
+3.1 Run path
+------------
+
+``run`` must rise within 150 ps of the trigger's fall at ss_cold, where a
+fanout-of-four inverter takes 77 ps. A six-stage taper from a small input
+gave 238 ps, so the trigger pin drives the run gate directly:
+``go = not(trigger and hold_a or hold_b)``, with 540 um of PMOS on the pin,
+then one 460 um and 260 um inverter into the ring's switch. The pin carries
+about 0.6 pF, 30 ps behind a 50 ohm driver. A small copy of the run gate and
+two inverters give ``run`` within 10 ps of ``run_b``.
+
+The first stop logic released through five slow stages, and the rearm delay
+at ss was 350 to 410 ps. It was split in two. ``hold_a`` is ``fire_b``
+delayed by two stages and stops the ring after the trigger rises.
+``hold_b`` is ``line and gate_b and not fire_b`` (or enable low), through a
+NAND3, two taper inverters and a NAND2, and stops the ring once the delay
+line has closed the window. The ``fire_b`` term releases ``hold_b`` as soon
+as ``fire_b`` rises, so the next trigger always restarts the ring. ``line``
+rises slowly, so it is buffered, and ``gate_b`` sits at the top of the NAND3
+stack because it arrives last.
+
+3.2 Pre-roll
+------------
+
+The pre-roll must hold about 2.5 time constants of buffer, DC block and
+clamp at ff_hot, and stay short at ss for the 500 MHz long-range timeline.
+The time constant, from a replica of buffer, DC block and clamp, is 97, 128,
+137 and 73 ps at tt, ss_cold, ss_hot and ff_hot, a ratio of 1.75 to 1.88
+from ff_hot to ss. Minimum-length gates give 2.14. A transmission gate
+charging a capacitor tracked worse (2.2), because its resistance near
+mid-rail rises at 1.14 V. Half-micron devices charging a 6 fF MIM track at
+1.67 to 1.84, and the pre-roll comes out at 3.7 to 4.1 time constants at
+every corner.
+
+3.3 Glitch and clamp drive
+--------------------------
+
+With the wire loads of every internal net in place, the glitch at
+``glitch_tune`` = vdd was 540 ps (short) and 670 ps (long) at ss. The first
+stage starve was widened to 4 um and the last stage skewed (12 um and
+1.5 um), which gave 430 and 591 ps. A 0.3 um follower on ``bias_p`` holds
+the timing node ``s2`` in standby, when every PMOS starve is cut.
+
+``gate_b`` first rose late at the window's close, and ``sw_in`` reached
+-0.34 V at ss_cold. ``gate_b`` is now the NAND of an unsloped NOR of
+``fire_b`` and ``line`` (the window) and a skewed inverter on ``gate`` (the
+sense), so it rises one stage after the window closes while ``gate`` is
+still over 0.75 V, and it reaches 0.45 V on the way down only once ``gate``
+is over 1.1 V. In glitches shorter than the specified range (220 to 290 ps
+at tt and ff_hot) the clamp did not release at first, which a stronger
+pull-down on ``gate_b`` fixed.
+
+3.4 Enable
+----------
+
+The bias takes ``active``, the NAND of ``enable_b`` and ``run_b``, so an
+enable fall waits for the window to end. With a slow ``active`` the ring
+restarted after an enable fall inside a 500 MHz train. ``active`` now falls
+within 100 ps of ``run``, and ``hold_b`` has a 100 um pull-up on ``active``.
+In standby with the trigger held low, 540 um of series PMOS leaked 2.68 uA
+at ff_hot. Its partner on ``hold_b`` was given a 0.15 um gate, which brought
+the core to 2.31 uA in the standby testbench.
+
+The new ring puts about 4.6 mm of PMOS gate on ``bias_p``, so the divider
+settles with about 33 ns instead of 7.7 ns. At a 40 ns wake-up a long glitch
+still came out at 668 ps at ss_cold. The wake-up time is 100 ns.
+
+3.5 Figures
+-----------
+
+The figures below are from ``benches/timing_core.sp`` and its companions
+(schematic, ring_tune at 4.3 GHz, 500 MHz train in the long range, glitch
+near 900 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Trigger fall to ``run`` rise (ps)
+     - 83
+     - 115
+     - 112
+     - 61
+   * - ``run_b`` edges, worst (ps)
+     - 34
+     - 39
+     - 40
+     - 31
+   * - Pre-roll, first ``drive`` edge to ``gate`` at 0.45 V (ps)
+     - 362 to 369
+     - 429 to 486
+     - 485 to 518
+     - 295 to 299
+   * - Residual step (mV)
+     - 13 to 19
+     - 10 to 22
+     - 10 to 21
+     - -22 to 26
+   * - t_return, worst (ps)
+     - 341
+     - 522
+     - 505
+     - 239
+   * - ``run`` fall to the next trigger, 900 ps case (ps)
+     - 391
+     - 210
+     - 180
+     - 507
+
+Two limits of the timing stay. A trigger whose high time is shorter than the
+``fire_b`` delay (430 ps at tt, 560 to 600 ps at ss) after a window that the
+line closed restarts the ring only when ``fire_b`` rises, so the trigger's
+high time must be at least that delay. In the 900 ps long-range case at ss,
+``drive`` is still at 0.60 to 0.66 V when ``run`` rises again, because the
+window closes only about 200 ps before the next trigger and the DC block
+discharges slowly through the buffer's 12 um NMOS. The residual step stayed
+within 22 mV there.

@@ -8,9 +8,11 @@ import numpy as np
 
 from outgap import measure
 from outgap.spice import Pins, Run, SimulationError, simulate, trigger_pwl
+from outgap.waveform import MeasurementError
 
 SEARCH_STEPS = 9
 RING_TOLERANCE = 0.005
+FLOOR_STEP = 0.05
 GLITCH_TOLERANCE = 0.015
 
 # first bracket of the glitch, from the typical corner
@@ -118,8 +120,22 @@ def ring_tune_for(corner, target, known=None):
     low, high = ring_floor(), corner.vdd
     if evaluate(high) < target:
         return high, False
-    if evaluate(low) > target:
-        return low, False
+
+    # Near the floor a slow corner may give too few edges in the burst to
+    # time, so the bracket starts at the lowest setting that can be timed
+    while True:
+        try:
+            floor_frequency = evaluate(low)
+            break
+        except MeasurementError:
+            low = round(low + FLOOR_STEP, 4)
+            if low >= high:
+                raise SimulationError("no ring tune under vdd gives a carrier to time") from None
+    if floor_frequency > target:
+        if low == ring_floor():
+            return low, False
+        raise SimulationError(f"{target / 1e9:.2f} GHz lies between an untimed setting and "
+                              f"{low:.3f} V")
     return search(evaluate, target, low, high, RING_TOLERANCE, rising=True), True
 
 

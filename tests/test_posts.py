@@ -9,6 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from outgap import trim
+
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 1e-12
 
@@ -41,8 +43,8 @@ def ramp_pulse(t, start, end, edge, high=1.2):
 # standby
 # ----------------------------------------------------------------------------
 def wake_columns(amplitudes, runs=(1.0, 1.0, 1.0)):
-    first = 2e-9 + 30e-9
-    t = np.arange(0, first + 8.5e-9, STEP)
+    first = 2e-9 + trim.condition("wake_time")
+    t = np.arange(first - 1e-9, first + 8.5e-9, STEP)
     y = np.zeros_like(t)
     run = np.zeros_like(t)
     for index, amplitude in enumerate(amplitudes):

@@ -5,6 +5,7 @@ import pytest
 
 from outgap import trim
 from outgap.spice import SimulationError
+from outgap.waveform import MeasurementError
 
 
 def counted(function):
@@ -94,3 +95,27 @@ def test_ring_out_of_range_takes_the_nearest_end(monkeypatch, target, volts):
     ring_curve(monkeypatch)
     corner = type("Corner", (), {"vdd": 1.2})()
     assert trim.ring_tune_for(corner, target) == (volts, False)
+
+
+def test_ring_steps_up_from_an_untimed_floor(monkeypatch):
+    def frequency(corner, volts):
+        if volts < 0.6:
+            raise MeasurementError("only 2 rising edges to time")
+        return 3.0e9 + 2.5e9 * (volts - 0.5) ** 0.7
+    monkeypatch.setattr(trim, "carrier_frequency", frequency)
+    monkeypatch.setattr(trim, "ring_floor", lambda: 0.5)
+    corner = type("Corner", (), {"vdd": 1.2})()
+    volts, reached = trim.ring_tune_for(corner, 4.3e9)
+    assert reached and frequency(corner, volts) == pytest.approx(4.3e9, rel=0.005)
+
+
+def test_ring_never_timed_fails(monkeypatch):
+    def frequency(corner, volts):
+        if volts < 1.2:
+            raise MeasurementError("only 2 rising edges to time")
+        return 5e9
+    monkeypatch.setattr(trim, "carrier_frequency", frequency)
+    monkeypatch.setattr(trim, "ring_floor", lambda: 0.5)
+    corner = type("Corner", (), {"vdd": 1.2})()
+    with pytest.raises(SimulationError, match="no ring tune"):
+        trim.ring_tune_for(corner, 4.3e9)
