@@ -8,11 +8,19 @@ CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(CONFIGS))
 BENCH   ?= pulse
 CORNER  ?= tt
 
-.PHONY: setup pulse sim unit test crossings clean
+GDS     := build/gds/outgap.gds
+
+.PHONY: setup gds pulse sim unit test crossings clean
 
 # Python package and its test tools
 setup:
-	$(PYTHON) -m pip install --quiet -e ".[test]"
+	$(PYTHON) -m pip install --quiet -e ".[test,layout]"
+
+# Drawn core
+gds: setup $(GDS)
+
+$(GDS): layout/outgap.py
+	$(PYTHON) layout/outgap.py
 
 # One pulse pattern at the typical corner, with its figures
 pulse: setup
@@ -25,8 +33,8 @@ sim: setup
 unit: setup
 	$(PYTHON) -m pytest -q
 
-# Unit tests, then every configuration, then the open items
-test: unit
+# Drawn core, unit tests, then every configuration, then the open items
+test: gds unit
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \

@@ -25,20 +25,21 @@ def bench():
                   file=sys.stderr)
             missing = True
             continue
-        run = Run(f"train_{tag}", Pins(ring_tune, trim.glitch_floor()),
+        run = Run(f"train_{tag}", Pins(ring_tune, corner.vdd),
                   trigger_pwl([1] * PULSES, corner.vdd), LEAD_IN + PULSES * BIT_PERIOD,
                   ["v(xcore.drive)", "v(xcore.run)", "v(xcore.run_b)"])
         table = simulate(corner, run)
         t = table["time"]
 
-        # The first pulse starts from the operating point, so it is left out
+        # The shortest glitch keeps each burst inside its bit. The first pulse
+        # starts from the operating point, so it is left out
         delays = []
         for pulse in range(1, PULSES):
             start = LEAD_IN + pulse * BIT_PERIOD - 0.2e-9
             span = (t >= start) & (t < start + BIT_PERIOD)
             delays.append(measure.startup_time(t[span], table["v(xcore.drive)"][span],
                                                table["v(xcore.run_b)"][span],
-                                               table["v(xcore.run)"][span], half))
+                                               table["v(xcore.run)"][span], half, 1 / carrier))
         figure(f"startup_{tag}_ps", 1e12 * max(delays))
         worst = max(worst, *delays)
     if not missing:

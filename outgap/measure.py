@@ -174,19 +174,13 @@ def glitch_width(t, gate, line, fire_b, level):
 # ----------------------------------------------------------------------------
 # Start-up of the buffer
 # ----------------------------------------------------------------------------
-def settled_swing(t, drive, end):
-    """Peak-to-peak of drive over its last full period before end, with
-    that period's mid level."""
-    span = t <= end
-    ts, ys = t[span], drive[span]
-    if ts.size < 4:
-        raise MeasurementError("too few samples before run falls")
-    middle = 0.5 * (np.max(ys) + np.min(ys))
-    rises = crossings(ts, ys, middle, "rise")
-    if rises.size < 2:
-        raise MeasurementError("drive makes no full period before run falls")
-    last = (ts >= rises[-2]) & (ts <= rises[-1])
-    low, high = float(np.min(ys[last])), float(np.max(ys[last]))
+def settled_swing(t, drive, end, period):
+    """Peak-to-peak of drive over the last period before end, with its mid
+    level."""
+    last = (t >= end - period) & (t <= end)
+    if end - period < t[0] or np.count_nonzero(last) < 4:
+        raise MeasurementError("drive has no full period before run falls")
+    low, high = float(np.min(drive[last])), float(np.max(drive[last]))
     return high - low, 0.5 * (high + low)
 
 
@@ -207,9 +201,10 @@ def half_cycle_extremes(t, y, start, end, middle):
     return extremes
 
 
-def startup_time(t, drive, run_b, run, level, held=0.0, tolerance=0.05):
+def startup_time(t, drive, run_b, run, level, period, held=0.0, tolerance=0.05):
     """Time from the ring's gate edge (run_b falling through level) to the
-    first swing of drive that reaches 90% of the settled swing.
+    first swing of drive that reaches 90% of the settled swing, the swing
+    over the last carrier period before run falls.
 
     The level that drive holds at the edge counts as the first extreme only
     when it lies within tolerance (a fraction of the settled swing) of the
@@ -225,7 +220,7 @@ def startup_time(t, drive, run_b, run, level, held=0.0, tolerance=0.05):
     falls = falls[falls > edge]
     if falls.size == 0:
         raise MeasurementError("run never falls after the gate edge")
-    settled, middle = settled_swing(t, drive, falls[0])
+    settled, middle = settled_swing(t, drive, falls[0], period)
 
     extremes = half_cycle_extremes(t, drive, edge, falls[0], middle)
     before = float(np.interp(edge, t, drive))

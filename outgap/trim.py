@@ -143,10 +143,10 @@ def ring_tune_for(corner, target, known=None):
 # Glitch
 # ----------------------------------------------------------------------------
 def glitch_width(corner, glitch_tune, long_range, ring_tune, tag="glitch"):
-    """Glitch width at half supply, trigger low for 3 ns."""
+    """Glitch width at half supply, trigger low for 2.5 ns."""
     run = Run(f"{tag}_{int(long_range)}_{glitch_tune:.4f}",
               Pins(ring_tune, glitch_tune, long_range=long_range),
-              trigger_pwl([1], corner.vdd, low=3e-9), 4.5e-9,
+              trigger_pwl([1], corner.vdd, low=2.5e-9), 4.5e-9,
               ["v(xcore.gate)", "v(xcore.line)", "v(xcore.fire_b)"])
     table = simulate(corner, run)
     return measure.glitch_width(table["time"], table["v(xcore.gate)"], table["v(xcore.line)"],
@@ -154,8 +154,36 @@ def glitch_width(corner, glitch_tune, long_range, ring_tune, tag="glitch"):
 
 
 def glitch_tune_for(corner, target, long_range, ring_tune):
-    return search(lambda volts: glitch_width(corner, volts, long_range, ring_tune), target,
-                  glitch_floor(), corner.vdd, GLITCH_TOLERANCE, rising=False, guess=GLITCH_GUESS)
+    """Glitch tune for a target width.
+
+    A glitch that outlasts the trim run's trigger window has no width, but
+    it is longer than the target, so the bracket's low end is found by
+    halving between such a setting and one that is short enough."""
+    known = {}
+
+    def evaluate(volts):
+        if volts not in known:
+            known[volts] = glitch_width(corner, volts, long_range, ring_tune)
+        return known[volts]
+
+    long_end, short_end = glitch_floor(), corner.vdd
+    if evaluate(short_end) > target:
+        raise SimulationError(f"the shortest glitch is longer than {target * 1e12:.0f} ps")
+    volts = GLITCH_GUESS[0]
+    for _ in range(SEARCH_STEPS):
+        try:
+            width = evaluate(volts)
+        except MeasurementError:
+            long_end = volts
+        else:
+            if width >= target:
+                long_end = volts
+                break
+            short_end = volts
+        volts = round(0.5 * (long_end + short_end), 4)
+    else:
+        raise SimulationError(f"no glitch tune gives {target * 1e12:.0f} ps inside the trim window")
+    return search(evaluate, target, long_end, short_end, GLITCH_TOLERANCE, rising=False)
 
 
 def trimmed(corner, carrier, glitch, long_range):

@@ -182,6 +182,9 @@ def test_glitch_ended_by_the_trigger_window_has_no_value():
 # ----------------------------------------------------------------------------
 # Start-up
 # ----------------------------------------------------------------------------
+PERIOD = 1 / 4.3e9
+
+
 def startup_signals(first_scale=1.0, held=0.0, settled_scale=1.0):
     """drive held at held until the ring's first edge 40 ps after run_b
     falls, then a square carrier from vss to 1.0 V whose first high half is
@@ -205,14 +208,14 @@ def startup_signals(first_scale=1.0, held=0.0, settled_scale=1.0):
 def test_startup_of_a_clean_burst():
     # the first rise from the held vss is a full swing, and 90% of it is
     # reached 40 ps after the gate edge plus 8 ps of the smoothed edge
-    delay = measure.startup_time(*startup_signals(), 0.6)
+    delay = measure.startup_time(*startup_signals(), 0.6, PERIOD)
     assert delay == pytest.approx(48e-12, abs=2e-12)
 
 
 def test_startup_waits_for_a_full_swing():
     # a 60% first high leaves the first full swing to the second rise
-    clean = measure.startup_time(*startup_signals(), 0.6)
-    weak = measure.startup_time(*startup_signals(first_scale=0.6), 0.6)
+    clean = measure.startup_time(*startup_signals(), 0.6, PERIOD)
+    weak = measure.startup_time(*startup_signals(first_scale=0.6), 0.6, PERIOD)
     assert weak == pytest.approx(clean + 1 / 4.3e9, abs=5e-12)
 
 
@@ -220,29 +223,31 @@ def test_startup_waits_for_a_full_swing():
 def test_startup_does_not_count_a_floating_level(held):
     # a level left floating counts for nothing, so the first swing runs from
     # the first maximum to the first minimum
-    clean = measure.startup_time(*startup_signals(), 0.6)
-    floating = measure.startup_time(*startup_signals(held=held), 0.6)
+    clean = measure.startup_time(*startup_signals(), 0.6, PERIOD)
+    floating = measure.startup_time(*startup_signals(held=held), 0.6, PERIOD)
     assert floating == pytest.approx(clean + 0.5 / 4.3e9, abs=5e-12)
 
 
 def test_startup_settles_on_the_last_period():
     # a last period twice as large leaves every earlier swing short of it
-    assert measure.startup_time(*startup_signals(settled_scale=2.0), 0.6) > 1.1e-9
+    assert measure.startup_time(*startup_signals(settled_scale=2.0), 0.6, PERIOD) > 1.1e-9
 
 
 def test_startup_counts_from_run_b():
     t, drive, run_b, run = startup_signals()
     late = 1.2 - ramp_pulse(t, 0.52e-9, 2.0e-9, 30e-12)
-    assert measure.startup_time(t, drive, late, run, 0.6) == pytest.approx(
-        measure.startup_time(t, drive, run_b, run, 0.6) - 20e-12, abs=1e-12)
+    assert measure.startup_time(t, drive, late, run, 0.6, PERIOD) == pytest.approx(
+        measure.startup_time(t, drive, run_b, run, 0.6, PERIOD) - 20e-12, abs=1e-12)
 
 
 def test_startup_needs_its_edges():
     t, drive, run_b, run = startup_signals()
     with pytest.raises(MeasurementError, match="run_b never falls"):
-        measure.startup_time(t, drive, np.full_like(t, 1.2), run, 0.6)
+        measure.startup_time(t, drive, np.full_like(t, 1.2), run, 0.6, PERIOD)
     with pytest.raises(MeasurementError, match="run never falls"):
-        measure.startup_time(t, drive, run_b, np.zeros_like(t), 0.6)
+        measure.startup_time(t, drive, run_b, np.zeros_like(t), 0.6, PERIOD)
+    with pytest.raises(MeasurementError, match="no full period"):
+        measure.startup_time(t, drive, run_b, run, 0.6, 3e-9)
 
 
 # ----------------------------------------------------------------------------

@@ -119,3 +119,25 @@ def test_ring_never_timed_fails(monkeypatch):
     corner = type("Corner", (), {"vdd": 1.2})()
     with pytest.raises(SimulationError, match="no ring tune"):
         trim.ring_tune_for(corner, 4.3e9)
+
+
+@pytest.mark.parametrize("target", [550e-12, 900e-12, 1.4e-9])
+def test_glitch_trim_steps_past_window_ended_glitches(monkeypatch, target):
+    # width 0.4 ns / (volts - 0.55) ** 0.5, and no width over 2 ns
+    def width(corner, volts, long_range, ring_tune):
+        value = 0.4e-9 / (volts - 0.55) ** 0.5
+        if value > 2e-9:
+            raise MeasurementError("the trigger window ended the glitch before the delay line")
+        return value
+    monkeypatch.setattr(trim, "glitch_width", width)
+    monkeypatch.setattr(trim, "glitch_floor", lambda: 0.56)
+    corner = type("Corner", (), {"vdd": 1.2})()
+    volts = trim.glitch_tune_for(corner, target, True, 0.65)
+    assert width(corner, volts, True, 0.65) == pytest.approx(target, rel=trim.GLITCH_TOLERANCE)
+
+
+def test_glitch_trim_refuses_an_unreachable_width(monkeypatch):
+    monkeypatch.setattr(trim, "glitch_width", lambda corner, volts, long_range, ring_tune: 500e-12)
+    corner = type("Corner", (), {"vdd": 1.2})()
+    with pytest.raises(SimulationError, match="shortest glitch"):
+        trim.glitch_tune_for(corner, 450e-12, False, 0.65)
