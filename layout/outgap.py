@@ -22,202 +22,161 @@ OUTPUT = ROOT / "build" / "gds" / "outgap.gds"
 # ============================================================================
 # One line a device, as in the block's schematic: name, type, w, l, ng, then
 # the nets (drain gate source body for a MOS, plus minus for rppd and cmim).
-# The drawing places every MOS and rppd in table order, PMOS in the upper row
-# and the rest in the lower row, and every cmim to the right of the rows.
 
 BIAS = """
-top1      rppd   1u     9u     -   vdd     top1
-top2      rppd   1u     9u     -   top1    top2
-bot1      rppd   1u     9u     -   bias_p  bot1
-top3      rppd   1u     9u     -   top2    top3
-top4      rppd   1u     9u     -   top3    top4
-top5      rppd   1u     9u     -   top4    top5
-top6      rppd   1u     9u     -   top5    top6
-bot2      rppd   1u     9u     -   bot1    foot
-top7      rppd   1u     9u     -   top6    top7
-top8      rppd   1u     9u     -   top7    bias_p
-foot      nmos   4u     0.13u  2   foot    enable  vss     vss
-pullup    pmos   1u     0.13u  1   bias_p  enable  vdd     vdd
-decouple  cmim   36.5u  36.5u  -   bias_p  vdd
+top1      rppd  1u     9u     -  vdd     top1
+top2      rppd  1u     9u     -  top1    top2
+top3      rppd  1u     9u     -  top2    top3
+top4      rppd  1u     9u     -  top3    top4
+top5      rppd  1u     9u     -  top4    top5
+top6      rppd  1u     9u     -  top5    top6
+top7      rppd  1u     9u     -  top6    top7
+top8      rppd  1u     9u     -  top7    bias_p
+bot1      rppd  1u     9u     -  bias_p  bot1
+bot2      rppd  1u     9u     -  bot1    foot
+foot      nmos  4u     0.13u  2  foot    enable  vss  vss
+pullup    pmos  1u     0.13u  1  bias_p  enable  vdd  vdd
+decouple  cmim  36.5u  36.5u  -  bias_p  vdd
 """
 
 ATTENUATOR = """
-clamp     nmos   30u    0.13u  15  sw_in   gate_b  vss     vss
-switch    nmos   32u    0.13u  16  sw_in   gate    rf_out  vss
-block     cmim   25.8u  25.8u  -   sw_in   drive
+block   cmim  25.8u  25.8u  -   sw_in  drive
+switch  nmos  32u    0.13u  16  sw_in  gate    rf_out  vss
+clamp   nmos  30u    0.13u  15  sw_in  gate_b  vss     vss
 """
 
 EDGE_CHAIN = """
-t1p   pmos  6u     0.13u  4   trig_b  trigger  vdd   vdd
-t1n   nmos  3u     0.13u  2   trig_b  trigger  vss   vss
-e1p   pmos  2u     0.13u  1   en_b    enable   vdd   vdd
-e1n   nmos  1u     0.13u  1   en_b    enable   vss   vss
-e2p   pmos  4u     0.13u  2   en      en_b     vdd   vdd
-e2n   nmos  2u     0.13u  1   en      en_b     vss   vss
-f1p   pmos  2u     0.13u  1   fire_e  trig_b   vdd   vdd
-f2p   pmos  2u     0.13u  1   fire_e  en       vdd   vdd
-f1n   nmos  2u     0.13u  1   fire_e  trig_b   f1    vss
-f2n   nmos  2u     0.13u  1   f1      en       vss   vss
-d1p   pmos  1u     0.13u  1   fd1     fire_e   vdd   vdd
-d1n   nmos  0.5u   0.13u  1   fd1     fire_e   vss   vss
-d2p   pmos  1u     0.13u  1   fd2     fd1      vdd   vdd
-d2n   nmos  0.5u   0.13u  1   fd2     fd1      vss   vss
-d3p   pmos  2u     0.13u  1   fd3     fd2      vdd   vdd
-d3n   nmos  1u     0.13u  1   fd3     fd2      vss   vss
-d4p   pmos  6u     0.13u  4   fire_b  fd3      vdd   vdd
-d4n   nmos  3u     0.13u  2   fire_b  fd3      vss   vss
-l1p   pmos  1.5u   0.13u  1   ld      line     vdd   vdd
-l1n   nmos  0.3u   0.13u  1   ld      line     vss   vss
-l2p   pmos  2u     0.13u  1   ld_pos  ld       vdd   vdd
-l2n   nmos  1u     0.13u  1   ld_pos  ld       vss   vss
-h1p   pmos  2u     0.13u  1   held_b  line     vdd   vdd
-h2p   pmos  2u     0.13u  1   held_b  ld_pos   vdd   vdd
-h1n   nmos  2u     0.13u  1   held_b  line     h1    vss
-h2n   nmos  2u     0.13u  1   h1      ld_pos   vss   vss
-s1p   pmos  4u     0.13u  2   stop    trig_b   vdd   vdd
-s2p   pmos  4u     0.13u  2   stop    en       vdd   vdd
-s3p   pmos  4u     0.13u  2   stop    held_b   vdd   vdd
-s1n   nmos  12u    0.13u  8   stop    trig_b   s1    vss
-s2n   nmos  12u    0.13u  8   s1      en       s2    vss
-s3n   nmos  12u    0.13u  8   s2      held_b   vss   vss
-s4p   pmos  3u     0.13u  2   stop_b  stop     vdd   vdd
-s4n   nmos  1.5u   0.13u  1   stop_b  stop     vss   vss
-o1p   pmos  1.5u   0.13u  1   od      stop     vdd   vdd
-o1n   nmos  0.3u   0.5u   1   od      stop     vss   vss
-oc    cmim  5u     5u     -   od      vss
-o2p   pmos  2u     0.13u  1   od_pos  od       vdd   vdd
-o2n   nmos  1u     0.13u  1   od_pos  od       vss   vss
-c1p   pmos  1.8u   0.13u  1   car_b   carrier  vdd   vdd
-c1n   nmos  0.8u   0.13u  1   car_b   carrier  vss   vss
-a1p   pmos  6u     0.13u  4   a1      stop_b   vdd   vdd
-a2p   pmos  4u     0.13u  2   arm     car_b    a1    vdd
-a3p   pmos  2u     0.13u  1   arm     arm_b    a1    vdd
-a1n   nmos  2u     0.13u  1   arm     stop_b   vss   vss
-a2n   nmos  0.5u   0.13u  1   arm     car_b    a2    vss
-a3n   nmos  0.5u   0.13u  1   a2      arm_b    vss   vss
-a4p   pmos  3u     0.13u  2   arm_b   arm      vdd   vdd
-a4n   nmos  1.5u   0.13u  1   arm_b   arm      vss   vss
-k1p   pmos  8u     0.13u  4   k1      en_b     vdd   vdd
-k2p   pmos  8u     0.13u  4   live    stop     k1    vdd
-k3p   pmos  0.5u   0.13u  1   k3      arm      k1    vdd
-k4p   pmos  0.5u   0.13u  1   k3      car_b    k1    vdd
-k5p   pmos  1u     0.13u  1   k5      dead     k3    vdd
-k6p   pmos  1u     0.13u  1   live    od_pos   k5    vdd
-k1n   nmos  4u     0.13u  2   live    en_b     vss   vss
-k2n   nmos  6u     0.13u  4   live    stop     k7    vss
-k3n   nmos  4u     0.13u  2   k7      arm      k8    vss
-k4n   nmos  6u     0.13u  4   k8      car_b    vss   vss
-k5n   nmos  1u     0.13u  1   k7      dead     vss   vss
-k6n   nmos  3u     0.13u  2   k7      od_pos   vss   vss
-v1p   pmos  2u     0.13u  1   dead    live     vdd   vdd
-v1n   nmos  0.5u   0.13u  1   dead    live     vss   vss
-v2p   pmos  12u    0.13u  4   nb      live     vdd   vdd
-v2n   nmos  6u     0.13u  2   nb      live     vss   vss
-r1p   pmos  12u    0.13u  4   ra1     nb       vdd   vdd
-r1n   nmos  6u     0.13u  2   ra1     nb       vss   vss
-r2p   pmos  36u    0.13u  12  ra      ra1      vdd   vdd
-r2n   nmos  18u    0.13u  6   ra      ra1      vss   vss
-r3p   pmos  60u    0.13u  40  run     ra       vdd   vdd
-r3n   nmos  30u    0.13u  20  run     ra       vss   vss
-btn   nmos  5u     0.13u  2   nb      vdd      bt    vss
-btp   pmos  14u    0.13u  6   nb      vss      bt    vdd
-b2p   pmos  36u    0.13u  12  rb      bt       vdd   vdd
-b2n   nmos  18u    0.13u  6   rb      bt       vss   vss
-b3p   pmos  160u   0.13u  40  run_b   rb       vdd   vdd
-b3n   nmos  80u    0.13u  20  run_b   rb       vss   vss
+a1p  pmos  8u    0.13u  2    enable_b  enable    vdd  vdd
+a1n  nmos  4u    0.13u  2    enable_b  enable    vss  vss
+a2p  pmos  12u   0.13u  4    active    enable_b  vdd  vdd
+a3p  pmos  12u   0.13u  4    active    run_b     vdd  vdd
+a2n  nmos  24u   0.13u  6    active    enable_b  a1   vss
+a3n  nmos  24u   0.13u  6    a1        run_b     vss  vss
+h1p  pmos  16u   0.13u  4    late_b    fire_b    vdd  vdd
+h1n  nmos  8u    0.13u  2    late_b    fire_b    vss  vss
+h2p  pmos  36u   0.13u  9    hold_a    late_b    vdd  vdd
+h2n  nmos  12u   0.13u  3    hold_a    late_b    vss  vss
+f1p  pmos  16u   0.13u  4    fire_bb   fire_b    vdd  vdd
+f1n  nmos  8u    0.13u  2    fire_bb   fire_b    vss  vss
+l1p  pmos  2u    0.13u  1    line_b    line      vdd  vdd
+l1n  nmos  2u    0.13u  1    line_b    line      vss  vss
+l2p  pmos  8u    0.13u  2    line_d    line_b    vdd  vdd
+l2n  nmos  4u    0.13u  2    line_d    line_b    vss  vss
+e1p  pmos  8u    0.13u  2    end_b     line_d    vdd  vdd
+e2p  pmos  8u    0.13u  2    end_b     gate_b    vdd  vdd
+e3p  pmos  8u    0.13u  2    end_b     fire_bb   vdd  vdd
+e1n  nmos  16u   0.13u  4    end_b     gate_b    e1   vss
+e2n  nmos  16u   0.13u  4    e1        line_d    e2   vss
+e3n  nmos  16u   0.13u  4    e2        fire_bb   vss  vss
+m1p  pmos  12u   0.13u  4    end       end_b     vdd  vdd
+m1n  nmos  6u    0.13u  2    end       end_b     vss  vss
+m2p  pmos  21u   0.13u  7    end_d     end       vdd  vdd
+m2n  nmos  9u    0.13u  3    end_d     end       vss  vss
+j1p  pmos  56u   0.13u  14   hold_b    end_d     vdd  vdd
+j2p  pmos  56u   0.13u  14   hold_b    active    vdd  vdd
+j1n  nmos  56u   0.13u  14   hold_b    end_d     j1   vss
+j2n  nmos  56u   0.13u  14   j1        active    vss  vss
+g1p  pmos  352u  0.15u  110  g1        hold_b    vdd  vdd
+g2p  pmos  297u  0.13u  99   go        trigger   g1   vdd
+g3p  pmos  8u    0.13u  4    go        fire_b    g1   vdd
+g1n  nmos  99u   0.13u  33   go        trigger   g2   vss
+g2n  nmos  99u   0.13u  33   g2        hold_a    vss  vss
+g3n  nmos  80u   0.13u  40   go        hold_b    vss  vss
+b1p  pmos  210u  0.13u  60   run_b     go        vdd  vdd
+b1n  nmos  104u  0.13u  52   run_b     go        vss  vss
+k1p  pmos  144u  0.15u  48   k1        hold_b    vdd  vdd
+k2p  pmos  120u  0.13u  40   go_run    trigger   k1   vdd
+k3p  pmos  2u    0.13u  1    go_run    fire_b    k1   vdd
+k1n  nmos  32u   0.13u  4    go_run    trigger   k2   vss
+k2n  nmos  32u   0.13u  4    k2        hold_a    vss  vss
+k3n  nmos  32u   0.13u  4    go_run    hold_b    vss  vss
+c1p  pmos  16u   0.13u  4    run_i     go_run    vdd  vdd
+c1n  nmos  8u    0.13u  2    run_i     go_run    vss  vss
+c2p  pmos  16u   0.13u  8    run       run_i     vdd  vdd
+c2n  nmos  8u    0.13u  4    run       run_i     vss  vss
+t1p  pmos  2u    0.13u  1    trig_b    trigger   vdd  vdd
+t1n  nmos  1u    0.13u  1    trig_b    trigger   vss  vss
+n1p  pmos  2u    0.13u  1    fire_a    trig_b    vdd  vdd
+n2p  pmos  2u    0.13u  1    fire_a    active    vdd  vdd
+n1n  nmos  2u    0.13u  1    fire_a    trig_b    n1   vss
+n2n  nmos  2u    0.13u  1    n1        active    vss  vss
+d1p  pmos  2u    0.13u  1    fire_c    fire_a    vdd  vdd
+d1n  nmos  1u    0.13u  1    fire_c    fire_a    vss  vss
+rp   pmos  4u    0.5u   1    fire_r    fire_c    vdd  vdd
+rn   nmos  1u    0.5u   1    fire_r    fire_c    vss  vss
+rc   cmim  2u    2u     -    fire_r    vss
+d3p  pmos  4u    0.13u  2    fire_s    fire_r    vdd  vdd
+d3n  nmos  2u    0.13u  1    fire_s    fire_r    vss  vss
+d4p  pmos  16u   0.13u  8    fire_b    fire_s    vdd  vdd
+d4n  nmos  8u    0.13u  4    fire_b    fire_s    vss  vss
 """
 
 GLITCH = """
-p1s   pmos  2u     0.13u  2   p1      bias_p       vdd   vdd
-p1    pmos  2u     0.13u  2   s1      fire_b       p1    vdd
-n1    nmos  1u     0.13u  1   s1      fire_b       vss   vss
-p2s   pmos  4u     0.13u  2   p2      bias_p       vdd   vdd
-p2    pmos  4u     0.13u  2   s2      s1           p2    vdd
-n2    nmos  1u     0.13u  1   s2      s1           n2    vss
-n2s   nmos  0.7u   0.13u  1   n2      glitch_tune  vss   vss
-cr    cmim  4u     4u     -   s2      r2
-nr    nmos  1u     0.13u  1   r2      range        vss   vss
-p3s   pmos  6u     0.13u  4   p3      bias_p       vdd   vdd
-p3    pmos  6u     0.13u  4   line    s2           p3    vdd
-n3    nmos  3u     0.13u  2   line    s2           vss   vss
-q1s   pmos  12u    0.13u  8   q1      bias_p       vdd   vdd
-q1    pmos  12u    0.13u  8   q2      fire_b       q1    vdd
-q2    pmos  12u    0.13u  8   gate    line         q2    vdd
-q3    nmos  3u     0.13u  2   gate    fire_b       q3    vss
-q4    nmos  3u     0.13u  2   gate    line         q3    vss
-q3s   nmos  4u     0.13u  2   q3      vdd          vss   vss
-lbp   pmos  1u     0.13u  1   line_b  line         vdd   vdd
-lbn   nmos  0.5u   0.13u  1   line_b  line         vss   vss
-cbp1  pmos  4u     0.13u  2   gate_b  gate         vdd   vdd
-cbp2  pmos  4u     0.13u  2   gate_b  line_b       vdd   vdd
-cbn1  nmos  4u     0.13u  2   gate_b  gate         cb    vss
-cbn2  nmos  4u     0.13u  2   cb      line_b       vss   vss
+p1s  pmos  4u    0.13u  2   p1       bias_p       vdd  vdd
+p1   pmos  4u    0.13u  2   s1       fire_b       p1   vdd
+n1   nmos  1u    0.13u  1   s1       fire_b       vss  vss
+p2s  pmos  4u    0.13u  2   p2       bias_p       vdd  vdd
+p2   pmos  4u    0.13u  2   s2       s1           p2   vdd
+n2   nmos  1u    0.13u  1   s2       s1           n2   vss
+n2s  nmos  0.7u  0.13u  1   n2       glitch_tune  vss  vss
+cr   cmim  4.2u  4.2u   -   s2       r2
+nr   nmos  1u    0.13u  1   r2       range        vss  vss
+hs2  nmos  0.3u  0.13u  1   vdd      bias_p       s2   vss
+p3s  pmos  12u   0.13u  4   p3       bias_p       vdd  vdd
+p3   pmos  12u   0.13u  4   line     s2           p3   vdd
+n3   nmos  1.5u  0.13u  1   line     s2           vss  vss
+q1s  pmos  12u   0.13u  8   q1       bias_p       vdd  vdd
+q1   pmos  12u   0.13u  8   q2       fire_b       q1   vdd
+q2   pmos  12u   0.13u  8   gate     line         q2   vdd
+q3   nmos  3u    0.13u  2   gate     fire_b       q3   vss
+q4   nmos  3u    0.13u  2   gate     line         q3   vss
+q3s  nmos  4u    0.13u  2   q3       vdd          vss  vss
+w1p  pmos  8u    0.13u  4   w1       fire_b       vdd  vdd
+w2p  pmos  8u    0.13u  4   window   line         w1   vdd
+w1n  nmos  8u    0.13u  2   window   fire_b       vss  vss
+w2n  nmos  8u    0.13u  2   window   line         vss  vss
+g1p  pmos  2u    0.13u  1   sense_b  gate         vdd  vdd
+g1n  nmos  1u    0.13u  1   sense_b  gate         vss  vss
+g2p  pmos  4u    0.13u  2   sense    sense_b      vdd  vdd
+g2n  nmos  2u    0.13u  1   sense    sense_b      vss  vss
+c1p  pmos  48u   0.13u  12  gate_b   window       vdd  vdd
+c2p  pmos  2u    0.13u  1   gate_b   sense        vdd  vdd
+c1n  nmos  10u   0.13u  2   gate_b   window       cb   vss
+c2n  nmos  10u   0.13u  2   cb       sense        vss  vss
 """
 
 RING = """
-tgn   nmos  8u     0.13u  4   tune_gate  run        ring_tune  vss
-tgp   pmos  16u    0.13u  8   tune_gate  run_b      ring_tune  vdd
-tgo   nmos  4u     0.13u  2   tune_gate  run_b      vss        vss
-tdc   cmim  36.5u  36.5u  -   ring_tune  vss
-ps1   pmos  160u   0.13u  64  pq1        bias_p     vdd        vdd
-pw1   pmos  160u   0.13u  64  pw1        run_b      pq1        vdd
-pi1   pmos  36u    0.13u  12  n1         carrier    pw1        vdd
-ni1   nmos  12u    0.13u  6   n1         carrier    ns1        vss
-ns1   nmos  24u    0.13u  12  ns1        tune_gate  vss        vss
-rp1   pmos  4u     0.13u  2   n1         run        vdd        vdd
-rd1   nmos  2u     0.13u  1   n1         vss        vss        vss
-bp1   pmos  4u     0.13u  2   bd1        n1         vdd        vdd
-bn1   nmos  2u     0.13u  1   bd1        n1         vss        vss
-sp1   pmos  1u     0.13u  1   sd1        n1         vdd        vdd
-sn1   nmos  0.5u   0.13u  1   sd1        n1         vss        vss
-ps2   pmos  160u   0.13u  64  pq2        bias_p     vdd        vdd
-pw2   pmos  160u   0.13u  64  pw2        run_b      pq2        vdd
-pi2   pmos  36u    0.13u  12  n2         n1         pw2        vdd
-ni2   nmos  12u    0.13u  6   n2         n1         ns2        vss
-ns2   nmos  24u    0.13u  12  ns2        tune_gate  vss        vss
-rd2   pmos  4u     0.13u  2   n2         vdd        vdd        vdd
-rn2   nmos  2u     0.13u  1   n2         run_b      vss        vss
-bp2   pmos  4u     0.13u  2   bd2        n2         vdd        vdd
-bn2   nmos  2u     0.13u  1   bd2        n2         vss        vss
-sp2   pmos  1u     0.13u  1   sd2        n2         vdd        vdd
-sn2   nmos  0.5u   0.13u  1   sd2        n2         vss        vss
-ps3   pmos  160u   0.13u  64  pq3        bias_p     vdd        vdd
-pw3   pmos  160u   0.13u  64  pw3        run_b      pq3        vdd
-pi3   pmos  36u    0.13u  12  carrier    n2         pw3        vdd
-ni3   nmos  12u    0.13u  6   carrier    n2         ns3        vss
-ns3   nmos  24u    0.13u  12  ns3        tune_gate  vss        vss
-rd3   pmos  4u     0.13u  2   carrier    vdd        vdd        vdd
-rn3   nmos  2u     0.13u  1   carrier    run_b      vss        vss
+dtune  cmim  57.7u  57.7u  -    ring_tune  vss
+ps1    pmos  1536u  0.13u  512  pq1        bias_p     vdd  vdd
+pi1    pmos  60u    0.13u  30   n1         carrier    pq1  vdd
+ni1    nmos  26u    0.13u  13   n1         carrier    ns1  vss
+ns1    nmos  84u    0.13u  42   ns1        ring_tune  vss  vss
+ps2    pmos  1536u  0.13u  512  pq2        bias_p     vdd  vdd
+pi2    pmos  60u    0.13u  30   n2         n1         pq2  vdd
+ni2    nmos  26u    0.13u  13   n2         n1         ns2  vss
+ns2    nmos  84u    0.13u  42   ns2        ring_tune  vss  vss
+ps3    pmos  1536u  0.13u  512  pq3        bias_p     vdd  vdd
+pw3    pmos  216u   0.13u  72   pw3        run_b      pq3  vdd
+pi3    pmos  60u    0.13u  30   carrier    n2         pw3  vdd
+ni3    nmos  26u    0.13u  13   carrier    n2         ns3  vss
+ns3    nmos  84u    0.13u  42   ns3        ring_tune  vss  vss
+rn3    nmos  6u     0.13u  3    carrier    run_b      vss  vss
 """
 
 BUFFER = """
-ip    pmos  4u     0.13u  2   mid       carrier   vdd     vdd
-in    nmos  2u     0.13u  1   mid       carrier   vss     vss
-ap1   pmos  4u     0.13u  2   pull_up   mid       vdd     vdd
-ap2   pmos  4u     0.13u  2   pull_up   run       vdd     vdd
-an1   nmos  6u     0.13u  3   pull_up   mid       nand    vss
-an2   nmos  6u     0.13u  3   nand      run       vss     vss
-op1   pmos  8u     0.13u  4   nor       run_b     vdd     vdd
-op2   pmos  8u     0.13u  4   pull_dn   mid       nor     vdd
-on1   nmos  3u     0.13u  1   pull_dn   mid       vss     vss
-on2   nmos  3u     0.13u  1   pull_dn   run_b     vss     vss
-up    pmos  32u    0.13u  16  drive     pull_up   vdd     vdd
-dn    nmos  12u    0.13u  6   drive     pull_dn   vss     vss
-ep    pmos  0.3u   0.13u  1   enable_b  enable    vdd     vdd
-en    nmos  0.3u   0.13u  1   enable_b  enable    vss     vss
-ks    pmos  0.3u   0.13u  1   keep_p    enable_b  vdd     vdd
-kp    pmos  0.3u   4u     1   drive     drive     keep_p  vdd
-kn    nmos  0.3u   4u     1   drive     drive     keep_n  vss
-kt    nmos  0.3u   0.13u  1   keep_n    enable    vss     vss
+ip  pmos  12u  0.13u  6   mid    carrier  vdd  vdd
+in  nmos  12u  0.13u  6   mid    carrier  vss  vss
+up  pmos  32u  0.13u  16  drive  mid      vdd  vdd
+dn  nmos  12u  0.13u  6   drive  mid      vss  vss
 """
 
-BLOCKS = {
-    "edge_chain": (EDGE_CHAIN, "trigger enable line carrier fire_b run run_b vdd vss", ()),
-    "glitch":     (GLITCH,     "fire_b glitch_tune range bias_p gate gate_b line vdd vss", ()),
-    "ring":       (RING,       "run run_b ring_tune bias_p carrier vdd vss", ("n1", "n2", "carrier")),
-    "buffer":     (BUFFER,     "carrier run run_b enable drive vdd vss", ()),
-    "attenuator": (ATTENUATOR, "drive gate gate_b rf_out vss", ()),
-    "bias":       (BIAS,       "enable bias_p vdd vss", ()),
+PORTS = {
+    "edge_chain": "trigger enable line gate_b fire_b run run_b active vdd vss",
+    "glitch":     "fire_b glitch_tune range bias_p gate gate_b line vdd vss",
+    "ring":       "run run_b ring_tune bias_p carrier vdd vss",
+    "buffer":     "carrier drive vdd vss",
+    "attenuator": "drive gate gate_b rf_out vss",
+    "bias":       "enable bias_p vdd vss",
 }
 
 # ============================================================================
@@ -235,19 +194,27 @@ CUTS = {"m1": ("v1", 190), "m2": ("v2", 190), "m3": ("v3", 190), "m4": ("v4", 19
 PAD = {"m1": 310, "m2": 390, "m3": 390, "m4": 390, "m5": 620, "tm1": 1640}
 PIN, LABEL = 2, 25
 
-WIRE = 200            # M2 to M4 strap width
+WIRE = 200            # M2 to M5 signal width
 COLUMN = 640          # stub pitch, so 390 nm pads keep their spacing
+RISER = 640           # pitch of the vertical Metal4 risers
 TRACK = 440           # channel track pitch
 BAR = 300             # M1 terminal bar height
 RAIL = 1000           # rail and tap height
 RAIL_GAP = 300        # rail to the first terminal bar
+RAIL_SPACE = 1400     # vdd rail beside a vss rail
 CHANNEL_GAP = 700     # row edge to the nearest track
 TAP_PITCH = 6000
 STUB_GROUP = 5000     # one stub a terminal about every 5 um on wide devices
+STRAP = 1600          # block supply strap width
+PAD_LENGTH = 28000    # n1 and n2 track beyond the carrier's, for its hop to the buffer
 
 
 def um(text):
     return round(float(text.rstrip("u")) * 1000)
+
+
+def microns(value):
+    return f"{value / 1000:g}u"
 
 
 # ============================================================================
@@ -259,7 +226,7 @@ def box(cell, layer, x0, y0, x1, y1):
 
 
 def strap(cell, layer, x0, y0, x1, y1, width=WIRE, end=150):
-    """A straight wire between two points, reaching past each end for the via."""
+    """Straight wire reaching past both ends"""
     half = width // 2
     if y0 == y1:
         box(cell, layer, min(x0, x1) - end, y0 - half, max(x0, x1) + end, y0 + half)
@@ -268,7 +235,7 @@ def strap(cell, layer, x0, y0, x1, y1, width=WIRE, end=150):
 
 
 def via(cell, x, y, bottom, top):
-    """Cuts from bottom to top metal, with pads on the metals in between."""
+    """Via stack with pads between"""
     levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
     for level in levels[1:-1]:
         half = PAD[level] // 2
@@ -276,6 +243,21 @@ def via(cell, x, y, bottom, top):
     for level in levels[:-1]:
         cut, size = CUTS[level]
         box(cell, cut, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+
+def cuts(cell, level, x0, y0, x1, y1):
+    """Cut array filling a box"""
+    cut, size = CUTS[level]
+    pitch = size + 290 if level != "m5" else size + 420
+    margin = 100 if level != "m5" else 450
+    columns = max(1, (x1 - x0 - 2 * margin + 290) // pitch)
+    rows = max(1, (y1 - y0 - 2 * margin + 290) // pitch)
+    left = (x0 + x1) // 2 - ((columns - 1) * pitch + size) // 2
+    bottom = (y0 + y1) // 2 - ((rows - 1) * pitch + size) // 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * pitch, bottom + row * pitch
+            box(cell, cut, x, y, x + size, y + size)
 
 
 def pads(cell, layer, x, ys):
@@ -311,8 +293,11 @@ def extent(cell, layer):
 # ============================================================================
 # Devices
 # ============================================================================
+DRAWN = {}
+
+
 class Device:
-    """One table line drawn upright, with (net, x, y, role) for each stub in its own frame."""
+    """Table line drawn upright"""
 
     def __init__(self, line):
         words = line.split()
@@ -321,17 +306,36 @@ class Device:
         self.ng = 1 if fingers == "-" else int(fingers)
         self.row = "p" if self.kind == "pmos" else "cap" if self.kind == "cmim" else "n"
         self.x = 0
+        self.single = False
+        self.spacing = STUB_GROUP
         if self.kind in ("nmos", "pmos") and self.nets[3] != ("vdd" if self.row == "p" else "vss"):
-            raise ValueError(f"{self.name}: the rows tie every NMOS body to vss and PMOS body to vdd")
+            raise ValueError(f"{self.name}: every NMOS body is vss and every PMOS body vdd")
 
-    def draw(self, layout, block):
-        self.cell = layout.create_cell(f"{block}_{self.name}")
-        if self.kind == "rppd":
-            self._resistor(layout)
-        elif self.kind in ("nmos", "pmos"):
-            self._transistor(layout)
+    def split(self, parts):
+        """Equal parallel parts"""
+        if self.ng % parts:
+            raise ValueError(f"{self.name}: {self.ng} fingers in {parts} parts")
+        width = microns(um(self.w) // parts)
+        fingers = self.ng // parts
+        return [Device(f"{self.name}_{index} {self.kind} {width} {self.l} {fingers} {' '.join(self.nets)}")
+                for index in range(parts)]
 
-    # MOS with strapped source and drain combs and a contacted gate bar
+    def draw(self, layout):
+        key = (self.kind, self.w, self.l, self.ng, self.single, self.spacing)
+        if key not in DRAWN:
+            name = f"{self.kind}_{self.w}_{self.l}_{self.ng}{'_single' if self.single else ''}"
+            name += "_sparse" if self.spacing != STUB_GROUP else ""
+            self.cell = layout.create_cell(name.replace(".", "p"))
+            if self.kind == "rppd":
+                self._resistor(layout)
+            elif self.kind in ("nmos", "pmos"):
+                self._transistor(layout)
+            DRAWN[key] = (self.cell, self.width, self.height, self.finger, self.roles)
+        self.cell, self.width, self.height, self.finger, self.roles = DRAWN[key]
+        nets = dict(zip("ab" if self.kind == "rppd" else "dgs", self.nets))
+        self.terminals = [(nets[role], x, y, role) for role, x, y in self.roles]
+
+    # MOS with combs and gate bar
     def _transistor(self, layout):
         device = pcell(layout, self.kind, w=self.w, l=self.l, ng=self.ng)
         active = device.bbox_per_layer(layout.layer(*LAYERS["activ"]))
@@ -373,21 +377,19 @@ class Device:
             box(cell, "cont", x, gate_bar + 70, x + 160, gate_bar + 230)
         box(cell, "m1", inner[0], gate_bar, inner[1], gate_bar + BAR)
 
-        # Stub columns, grouped gate, drain, source
-        drain, gate, source = self.nets[:3]
-        levels = {"g": (gate, gate_bar + BAR // 2), "d": (drain, drain_bar + BAR // 2),
-                  "s": (source, BAR // 2)}
+        # Stub columns
+        levels = {"g": gate_bar + BAR // 2, "d": drain_bar + BAR // 2, "s": BAR // 2}
         groups = columns // 3
-        count = max(1, round(groups * 3 * COLUMN / STUB_GROUP))
+        count = max(1, round(groups * 3 * COLUMN / self.spacing))
         chosen = sorted({round(index * (groups - 1) / max(1, count - 1)) for index in range(count)})
-        self.terminals = []
+        if self.single:
+            chosen = [(groups - 1) // 2]
+        self.roles = []
         for group in chosen:
             for offset, role in enumerate("gds"):
-                x = COLUMN // 2 + (3 * group + offset) * COLUMN
-                net, y = levels[role]
-                self.terminals.append((net, x, y, role))
+                self.roles.append((role, COLUMN // 2 + (3 * group + offset) * COLUMN, levels[role]))
 
-    # rppd with its heads as terminal bars
+    # rppd with head terminals
     def _resistor(self, layout):
         device = pcell(layout, "rppd", w=self.w, l=self.l, b=0)
         self.width = 3 * COLUMN
@@ -396,178 +398,364 @@ class Device:
         self.cell.insert(db.CellInstArray(device.cell_index(), db.Trans(left, 830)))
         heads = [one.moved(left, 830) for one in extent(device, "m1")]
         self.height = 830 + um(self.l) + 610
+        self.finger = 0
         middle = self.width // 2
-        self.terminals = [(self.nets[0], middle - 320, heads[0].center().y, "a"),
-                          (self.nets[1], middle + 320, heads[-1].center().y, "b")]
+        self.roles = [("a", middle - 320, heads[0].center().y), ("b", middle + 320, heads[-1].center().y)]
+
+
+def table(text):
+    return {one.name: one for one in (Device(line) for line in text.strip().splitlines())}
+
+
+def pack(layout, devices):
+    x = 0
+    for device in devices:
+        device.draw(layout)
+        device.x = x
+        x += device.width
+    return devices
+
+
+def named(layout, parts, names):
+    return pack(layout, [parts[name] for name in names.split()])
+
+
+def feed(layout, parts, lower, upper, gap=4 * COLUMN):
+    """Two rows with an open column at each "|net" mark"""
+    devices, marks = [[], []], [{}, {}]
+    for side, text in enumerate((lower, upper)):
+        for token in text.split():
+            if token.startswith("|"):
+                marks[side][token[1:]] = len(devices[side])
+            else:
+                parts[token].draw(layout)
+                devices[side].append(parts[token])
+    x, index, stubs = [0, 0], [0, 0], {}
+    for net in [one for one in marks[0] if one in marks[1]] + [None]:
+        for side in (0, 1):
+            stop = marks[side][net] if net else len(devices[side])
+            while index[side] < stop:
+                device = devices[side][index[side]]
+                device.x = x[side]
+                x[side] += device.width
+                index[side] += 1
+        if net:
+            stubs[net] = max(x) + gap // 2
+            x = [max(x) + gap] * 2
+    return devices[0], devices[1], stubs
 
 
 # ============================================================================
-# Blocks
+# Row pairs
 # ============================================================================
-def block(layout, name, table, ports, equal=()):
-    """Rows of devices either side of one channel of M3 tracks."""
-    devices = [Device(line) for line in table.strip().splitlines()]
-    cell = layout.create_cell(name)
-    ports = [net for net in ports.split() if net not in ("vdd", "vss")]
-    for device in devices:
-        device.draw(layout, name)
-    rows = {row: [one for one in devices if one.row == row] for row in ("n", "p", "cap")}
+class Pair:
+    """Upper row mirrored over the channel"""
 
-    # Placement in table order
-    cursor, last = {"n": 1000, "p": 1000}, 1000
-    for device in devices:
-        if device.row == "cap":
-            continue
-        device.x = max(cursor[device.row], last)
-        cursor[device.row] = device.x + device.width
-        last = device.x
-    row_end = max(cursor.values())
-
-    n_top = RAIL + RAIL_GAP + max(one.height for one in rows["n"])
-    p_depth = RAIL + RAIL_GAP + max((one.height for one in rows["p"]), default=0)
-
-    # Terminal positions in the block frame, before the channel is sized
-    stubs = {}
-    for device in rows["n"]:
-        for net, x, y, role in device.terminals:
-            stubs.setdefault(net, []).append(("n", device.x + x, RAIL + RAIL_GAP + y, role))
-    for device in rows["p"]:
-        for net, x, y, role in device.terminals:
-            stubs.setdefault(net, []).append(("p", device.x + x, -(RAIL + RAIL_GAP + y), role))
-
-    # Rail ties and capacitor columns to the right of the rows
-    x = row_end + COLUMN // 2
-    for rail in ("vss", "vdd"):
-        if any(side == "n" and rail == "vdd" or side == "p" and rail == "vss"
-               for side, *_ in stubs.get(rail, [])) or any(rail in one.nets for one in rows["cap"]):
-            stubs.setdefault(rail, []).append(("tie", x, 0, "tie"))
-            x += COLUMN
-    rail_end = x
-    for device in rows["cap"]:
-        device.x = x + 800
-        plus, minus = device.nets
-        stubs.setdefault(plus, []).append(("top", device.x, 0, device))
-        stubs.setdefault(minus, []).append(("bottom", device.x + 1500, 0, device))
-        x = device.x + 1500 + 800 + 1200 + um(device.w) + 3000
-    right = x
-
-    # Channel tracks, left edge first
-    channel = {}
-    for net, points in stubs.items():
-        wanted = [one for one in points if not (one[0] == "n" and net == "vss" or one[0] == "p" and net == "vdd")]
-        if not wanted:
-            continue
-        xs = [one[1] for one in wanted]
-        channel[net] = [min(xs), right - 150 if net in ports else max(xs)]
-    if equal:
-        span = [min(channel[net][0] for net in equal), max(channel[net][1] for net in equal)]
-        for net in equal:
-            channel[net] = list(span)
-    tracks, ends = {}, []
-    for net in sorted(channel, key=lambda one: channel[one][0]):
-        low, high = channel[net]
-        for index, end in enumerate(ends):
-            if end + 600 <= low:
-                ends[index], tracks[net] = high, index
-                break
-        else:
-            tracks[net] = len(ends)
-            ends.append(high)
-    count = len(ends)
-    first = n_top + CHANNEL_GAP
-    track_y = {net: first + TRACK * index for net, index in tracks.items()}
-    channel_top = first + TRACK * max(0, count - 1)
-    top = channel_top + CHANNEL_GAP + p_depth if rows["p"] else channel_top + CHANNEL_GAP
-
-    # Devices and rows
-    for device in rows["n"]:
-        cell.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(device.x, RAIL + RAIL_GAP)))
-    for device in rows["p"]:
-        cell.insert(db.CellInstArray(device.cell.cell_index(),
-                                     db.Trans(db.Trans.M0, device.x, top - RAIL - RAIL_GAP)))
-    rails = {"vss": (0, RAIL)}
-    if rows["p"]:
-        rails["vdd"] = (top - RAIL, top)
-    for rail, (low, high) in rails.items():
-        box(cell, "m1", 0, low, rail_end, high)
-        pin(cell, "m1", 0, low, 1000, high, rail)
-        tap = pcell(layout, "ptap1" if rail == "vss" else "ntap1", w="1u", l="1u")
-        for x in range(1500, rail_end - 2500, TAP_PITCH):
-            cell.insert(db.CellInstArray(tap.cell_index(), db.Trans(x, low)))
-    if rows["p"]:
-        edge = top - RAIL - RAIL_GAP - 520
-        deepest = edge - max(one.finger for one in rows["p"])
-        box(cell, "nwell", 0, deepest - 310, rail_end, top + 240)
-        box(cell, "psd", 1000, deepest - 300, row_end, edge + 300)
-
-    # Stubs and tracks
-    # NMOS stubs rise on Metal2 and PMOS stubs fall on Metal4, so a column
-    # that both rows use never shorts.
-    for net, points in stubs.items():
-        for side, x, y, role in points:
-            if side == "n":
-                if net == "vss" and role == "s":
-                    box(cell, "m1", x - 150, RAIL - 10, x + 150, y)
-                elif net == "vss":
-                    via(cell, x, y, "m1", "m2")
-                    via(cell, x, RAIL // 2, "m1", "m2")
-                    strap(cell, "m2", x, RAIL // 2, x, y)
-                else:
-                    via(cell, x, y, "m1", "m2")
-                    via(cell, x, track_y[net], "m2", "m3")
-                    strap(cell, "m2", x, y, x, track_y[net])
-            elif side == "p":
-                y = top + y
-                if net == "vdd" and role == "s":
-                    box(cell, "m1", x - 150, y, x + 150, top - RAIL + 10)
-                elif net == "vdd":
-                    via(cell, x, y, "m1", "m2")
-                    via(cell, x, top - RAIL // 2, "m1", "m2")
-                    strap(cell, "m2", x, y, x, top - RAIL // 2)
-                else:
-                    via(cell, x, y, "m1", "m4")
-                    via(cell, x, track_y[net], "m3", "m4")
-                    strap(cell, "m4", x, y, x, track_y[net])
-            elif side == "tie":
-                if net == "vss":
-                    via(cell, x, RAIL // 2, "m1", "m2")
-                    via(cell, x, track_y[net], "m2", "m3")
-                    strap(cell, "m2", x, RAIL // 2, x, track_y[net])
-                else:
-                    via(cell, x, top - RAIL // 2, "m1", "m4")
-                    via(cell, x, track_y[net], "m3", "m4")
-                    strap(cell, "m4", x, top - RAIL // 2, x, track_y[net])
-    for net, y in track_y.items():
-        low, high = channel[net]
-        strap(cell, "m3", low, y, high, y)
-        if net in ports:
-            pin(cell, "m3", right - 400, y - WIRE // 2, right, y + WIRE // 2, net)
-
-    # Metal2 over the rails
-    for rail, (low, high) in rails.items():
-        side = "n" if rail == "vss" else "p"
-        busy = [x for one, x, _, role in stubs.get(rail, []) if one == "tie" or one == side and role != "s"]
-        box(cell, "m2", 0, low, rail_end, high)
-        for x in range(800, rail_end - 300, 2000):
-            if all(abs(x - other) >= 500 for other in busy):
-                via(cell, x, (low + high) // 2, "m1", "m2")
-
-    # Capacitors beside the channel
-    middle = (n_top + top) // 2 if rows["p"] else (n_top + channel_top) // 2
-    for device in rows["cap"]:
-        capacitor(layout, cell, device, middle, track_y)
-    return Block(cell, {net: track_y[net] for net in ports}, right, rails, rail_end,
-                 {net: ((channel[net][0] + channel[net][1]) // 2, y) for net, y in track_y.items()})
+    def __init__(self, lower=(), upper=(), kinds="np", lines=(), pitch=TRACK, caps=(), tall=0):
+        self.lower, self.upper, self.kinds, self.tall = list(lower), list(upper), kinds, tall
+        self.rails = tuple("vss" if kind == "n" else "vdd" for kind in kinds)
+        self.lines, self.pitch, self.caps = [list(one) for one in lines], pitch, list(caps)
 
 
 class Block:
-    def __init__(self, cell, ports, right, rails, rail_end, tracks):
-        self.cell, self.ports, self.right, self.rails, self.rail_end = cell, ports, right, rails, rail_end
-        self.tracks = tracks
+    def __init__(self, cell, ports, tracks, rails):
+        self.cell, self.ports, self.tracks, self.rails = cell, ports, tracks, rails
+        self.box = cell.bbox()
+
+
+def rows(layout, name, pairs, ports, risers=None, equal=(), straps="left", over=False, pad=None):
+    """Stacked row pairs joined by risers"""
+    cell = layout.create_cell(name)
+    ports = [net for net in ports.split() if net not in ("vdd", "vss")]
+    risers = dict(risers or {})
+    for pair in pairs:
+        for device in pair.lower + pair.upper:
+            device.draw(layout)
+
+    # Terminals in each pair's frame
+    row_end = max(device.x + device.width for pair in pairs for device in pair.lower + pair.upper)
+    row_start = min(device.x for pair in pairs for device in pair.lower + pair.upper)
+    for pair in pairs:
+        pair.low_height = max((one.height for one in pair.lower), default=0)
+        pair.up_height = max((one.height for one in pair.upper), default=0)
+        pair.stubs = {}
+        for side, devices in (("lower", pair.lower), ("upper", pair.upper)):
+            for device in devices:
+                for net, x, y, role in device.terminals:
+                    pair.stubs.setdefault(net, []).append((side, device.x + x, y, role))
+        for device in pair.caps:
+            plus, minus = device.nets
+            pair.stubs.setdefault(plus, []).append(("top", device.x, 0, device))
+            pair.stubs.setdefault(minus, []).append(("bottom", device.x + 1500, 0, device))
+        pair.wanted = {}
+        for net, points in pair.stubs.items():
+            wanted = [one for one in points if not (one[0] == "lower" and net == pair.rails[0]
+                                                    or one[0] == "upper" and net == pair.rails[1])]
+            if wanted:
+                pair.wanted[net] = wanted
+
+    # Rail ties right of the rows
+    ties = 0
+    for pair in pairs:
+        pair.ties = {}
+        for rail in ("vss", "vdd"):
+            if rail in pair.wanted:
+                if rail not in pair.rails:
+                    raise ValueError(f"{name}: {rail} wanted in a pair without its rail")
+                pair.ties[rail] = row_end + COLUMN // 2 + len(pair.ties) * COLUMN
+                pair.wanted[rail].append(("tie", pair.ties[rail], 0, "tie"))
+        ties = max(ties, len(pair.ties))
+
+    # Risers and capacitor columns
+    counts = {}
+    for pair in pairs:
+        for net in pair.wanted:
+            counts[net] = counts.get(net, 0) + 1
+    x = row_end + ties * COLUMN + RISER // 2
+    for net in sorted(counts, key=lambda one: (one not in ports, one)):
+        if net in ("vdd", "vss") or net in risers or (counts[net] == 1 and net not in ports):
+            continue
+        risers[net] = x
+        x += RISER
+    right = max([x] + [value + RISER for value in risers.values()])
+    edge = min([row_start] + list(risers.values()))
+    for pair in pairs:
+        for device in pair.caps:
+            if getattr(device, "at", None) is not None:
+                device.x = device.at
+                continue
+            if over:
+                device.x = edge - 2300
+                edge = device.x - 1000
+                continue
+            device.x = right + 800
+            right = device.x + 1500 + 800 + 1200 + um(device.w) + 1000
+
+    # Channels
+    for pair in pairs:
+        spans = {}
+        for net, points in pair.wanted.items():
+            xs = [one[3].x + (1500 if one[0] == "bottom" else 0) if one[0] in ("top", "bottom") else one[1]
+                  for one in points]
+            if net in risers:
+                xs.append(risers[net])
+            spans[net] = [min(xs), max(xs)]
+        present = [net for net in equal if net in spans]
+        if present:
+            length = max(spans[net][1] - spans[net][0] for net in present)
+            for net in present:
+                spans[net][1] = spans[net][0] + length
+        if pad:
+            names, extra, low, high = pad
+            for net in names:
+                if net in spans:
+                    stop = min(high, spans[net][1] + extra)
+                    spans[net] = [max(low, spans[net][0] - (extra - (stop - spans[net][1]))), stop]
+        pair.spans = spans
+        line_of, ends = {}, []
+        for index, group in enumerate(pair.lines):
+            for net in group:
+                line_of[net] = index
+            ends.append(max([spans[net][1] for net in group if net in spans], default=0))
+        fixed = len(ends)
+        for net in sorted(spans, key=lambda one: spans[one][0]):
+            if net in line_of:
+                continue
+            low, high = spans[net]
+            for index in range(fixed, len(ends)):
+                if ends[index] + 600 <= low:
+                    ends[index], line_of[net] = high, index
+                    break
+            else:
+                line_of[net] = len(ends)
+                ends.append(high)
+        pair.line_of, pair.count = line_of, len(ends)
+
+    # Vertical stacking
+    base = 0
+    for index, pair in enumerate(pairs):
+        if index:
+            previous = pairs[index - 1]
+            base = previous.top - RAIL if previous.rails[1] == pair.rails[0] else previous.top + RAIL_SPACE
+        pair.base = base
+        pair.low_y = base + RAIL + RAIL_GAP
+        first = pair.low_y + pair.low_height + CHANNEL_GAP if pair.lower else base + RAIL + CHANNEL_GAP
+        pitches = [pair.pitch if index < len(pair.lines) else TRACK for index in range(pair.count)]
+        pair.track_y = {}
+        heights = [first]
+        for pitch in pitches[:-1]:
+            heights.append(heights[-1] + pitch)
+        for net, line in pair.line_of.items():
+            pair.track_y[net] = heights[line]
+        last = heights[-1] if pair.count else first - CHANNEL_GAP
+        pair.up_y = last + CHANNEL_GAP + pair.up_height if pair.upper else last + CHANNEL_GAP - RAIL_GAP
+        pair.top = pair.up_y + RAIL_GAP + RAIL
+        if pair.top - pair.base < pair.tall:
+            pair.up_y += pair.tall - (pair.top - pair.base)
+            pair.top = pair.base + pair.tall
+
+    # Rails and supply straps
+    present = [net for net in ("vss", "vdd") if any(net in pair.rails for pair in pairs)]
+    if straps == "left":
+        x = edge - COLUMN - STRAP // 2
+        straps = [(net, x - index * (STRAP + 800)) for index, net in enumerate(present)]
+    elif straps == "right":
+        reach = max([right] + [one.x + 2900 + um(one.w) + 2000 for pair in pairs for one in pair.caps if over])
+        x = reach + 200 + STRAP // 2
+        straps = [(net, x + index * (STRAP + 800)) for index, net in enumerate(present)]
+    rail_left = min([edge - COLUMN] + [x - STRAP // 2 - 200 for _, x in straps])
+    rail_right = max([right] + [x + STRAP // 2 + 200 for _, x in straps])
+    rails = []
+    for pair in pairs:
+        for rail, low in ((pair.rails[0], pair.base), (pair.rails[1], pair.top - RAIL)):
+            if (rail, low) not in rails:
+                rails.append((rail, low))
+    for rail, low in rails:
+        box(cell, "m1", rail_left, low, rail_right, low + RAIL)
+        box(cell, "m2", rail_left, low, rail_right, low + RAIL)
+        tap = pcell(layout, "ptap1" if rail == "vss" else "ntap1", w="1u", l="1u")
+        for x in range(row_start + 500, rail_right - 1500, TAP_PITCH):
+            cell.insert(db.CellInstArray(tap.cell_index(), db.Trans(x, low)))
+    for net, x in straps:
+        ys = [low for rail, low in rails if rail == net]
+        box(cell, "m3", x - STRAP // 2, min(low for _, low in rails), x + STRAP // 2,
+            max(low for _, low in rails) + RAIL)
+        for low in ys:
+            cuts(cell, "m2", x - STRAP // 2, low, x + STRAP // 2, low + RAIL)
+    top_rail = max(low for _, low in rails) + RAIL
+    for net in present:
+        if not any(net == other for other, _ in straps):
+            low = min(low for rail, low in rails if rail == net)
+            pin(cell, "m1", rail_left, low, rail_left + 1000, low + RAIL, net)
+    for net, x in straps:
+        if not any(net == other for other, _ in straps[:straps.index((net, x))]):
+            pin(cell, "m3", x - STRAP // 2, top_rail - RAIL, x + STRAP // 2, top_rail, net)
+
+    # Wells
+    for pair in pairs:
+        for side, kind in zip(("lower", "upper"), pair.kinds):
+            devices = pair.lower if side == "lower" else pair.upper
+            if kind != "p" or not devices:
+                continue
+            finger = max(one.finger for one in devices)
+            # The well reaches 0.6 um past the vdd rail, so the buried layer the
+            # deck derives from it covers the well taps' own and leaves no sliver (NBL.a).
+            if side == "lower":
+                low, high = pair.base - 600, pair.low_y + BAR + 220 + finger + 310
+                if pair.kinds[1] == "p":
+                    high = pair.top + 600
+            else:
+                low, high = pair.up_y - BAR - 220 - finger - 310, pair.top + 600
+                if pair.kinds[0] == "p":
+                    low = pair.base - 600
+            box(cell, "nwell", rail_left, low, rail_right, high)
+            edge_low = pair.low_y + BAR + 220 if side == "lower" else pair.up_y - BAR - 220 - finger
+            xs = [one.x for one in devices] + [one.x + one.width for one in devices]
+            box(cell, "psd", min(xs) + 200, edge_low - 300, max(xs) - 200, edge_low + finger + 300)
+
+    # Devices, stubs and tracks
+    # Lower-row stubs rise on Metal2 and upper-row stubs fall on Metal4, so a
+    # column that both rows use never shorts.
+    busy = {}
+    for pair in pairs:
+        for device in pair.lower:
+            cell.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(device.x, pair.low_y)))
+        for device in pair.upper:
+            cell.insert(db.CellInstArray(device.cell.cell_index(),
+                                         db.Trans(db.Trans.M0, device.x, pair.up_y)))
+        low_rail, high_rail = pair.base + RAIL // 2, pair.top - RAIL // 2
+        for net, points in pair.stubs.items():
+            for side, x, y, role in points:
+                if side == "lower":
+                    y = pair.low_y + y
+                    if net == pair.rails[0] and role == "s":
+                        box(cell, "m1", x - 150, pair.base + RAIL - 10, x + 150, y)
+                    elif net == pair.rails[0]:
+                        via(cell, x, y, "m1", "m2")
+                        via(cell, x, low_rail, "m1", "m2")
+                        strap(cell, "m2", x, low_rail, x, y)
+                        busy.setdefault(pair.base, []).append(x)
+                    else:
+                        via(cell, x, y, "m1", "m2")
+                        via(cell, x, pair.track_y[net], "m2", "m3")
+                        strap(cell, "m2", x, y, x, pair.track_y[net])
+                elif side == "upper":
+                    y = pair.up_y - y
+                    if net == pair.rails[1] and role == "s":
+                        box(cell, "m1", x - 150, y, x + 150, pair.top - RAIL + 10)
+                    elif net == pair.rails[1]:
+                        via(cell, x, y, "m1", "m2")
+                        via(cell, x, high_rail, "m1", "m2")
+                        strap(cell, "m2", x, y, x, high_rail)
+                        busy.setdefault(pair.top - RAIL, []).append(x)
+                    else:
+                        via(cell, x, y, "m1", "m4")
+                        via(cell, x, pair.track_y[net], "m3", "m4")
+                        strap(cell, "m4", x, y, x, pair.track_y[net])
+        for rail, x in pair.ties.items():
+            y = pair.track_y[rail]
+            if rail == pair.rails[0]:
+                via(cell, x, low_rail, "m1", "m2")
+                via(cell, x, y, "m2", "m3")
+                strap(cell, "m2", x, low_rail, x, y)
+                busy.setdefault(pair.base, []).append(x)
+            else:
+                via(cell, x, high_rail, "m1", "m4")
+                via(cell, x, y, "m3", "m4")
+                strap(cell, "m4", x, high_rail, x, y)
+                busy.setdefault(pair.top - RAIL, []).append(x)
+        for net, y in pair.track_y.items():
+            low, high = pair.spans[net]
+            strap(cell, "m3", low, y, high, y)
+            if net in risers:
+                via(cell, risers[net], y, "m3", "m4")
+
+    # Metal2 rail vias
+    for rail, low in rails:
+        for x in range(rail_left + 400, rail_right - 300, 2000):
+            if all(abs(x - other) >= 500 for other in busy.get(low, [])):
+                via(cell, x, low + RAIL // 2, "m1", "m2")
+
+    # Risers and ports
+    exits = {}
+    for net, x in risers.items():
+        ys = [pair.track_y[net] for pair in pairs if net in pair.track_y]
+        low, high = min(ys), max(ys)
+        if net in ports and high - low < 1200:
+            low, high = (low + high) // 2 - 600, (low + high) // 2 + 600
+        strap(cell, "m4", x, low, x, high)
+        exits[net] = (x, low, high)
+        if net in ports:
+            pin(cell, "m4", x - WIRE // 2, high - 400, x + WIRE // 2, high, net)
+
+    # Capacitors beside the rows
+    caps = []
+    for pair in pairs:
+        middle = (pairs[0].base + pairs[-1].top) // 2 if over else (pair.base + pair.top) // 2
+        for device in pair.caps:
+            if getattr(device, "top", False):
+                middle = pairs[-1].top - 1500 - um(device.w) // 2
+            caps.append(capacitor(layout, cell, device, middle, pair.track_y))
+
+    tracks, levels = {}, {}
+    for pair in pairs:
+        for net, y in pair.track_y.items():
+            tracks.setdefault(net, ((pair.spans[net][0] + pair.spans[net][1]) // 2, y))
+            levels.setdefault(net, []).append(y)
+    drawn = Block(cell, exits, tracks, rails)
+    drawn.avoid = [(x - 600, x + 600) for x in risers.values()]
+    drawn.avoid += [(x - 600, x + 600) for pair in pairs for x in pair.ties.values()]
+    drawn.avoid += [(x - STRAP // 2 - 400, x + STRAP // 2 + 400) for _, x in straps]
+    drawn.avoid += [(one.x - 1500, one.x + 4500 + um(one.w)) for pair in pairs for one in pair.caps]
+    drawn.span = (rail_left, rail_right)
+    drawn.straps = list(straps)
+    drawn.levels = levels
+    drawn.caps = caps
+    return drawn
 
 
 def capacitor(layout, cell, device, middle, track_y):
-    """A cmim whose plates reach their tracks through M4 on its left."""
+    """MIM tapped on its left"""
     size = um(device.w)
     plus, minus = device.nets
     mim_left = device.x + 1500 + 800 + 600
@@ -576,20 +764,22 @@ def capacitor(layout, cell, device, middle, track_y):
     cell.insert(db.CellInstArray(cap.cell_index(), db.Trans(mim_left, mim_low)))
     mim_high = mim_low + size
 
-    # Top plate through TopMetal1, TopVia1 and a Metal5 island
+    # Top plate tab
     column = device.x
     y = min(max(track_y[plus], mim_low + 620), mim_high - 620)
-    # The tab spans the MIM's height plus 20 nm, as the PCell's small plates do,
-    # because a TopMetal1 edge that leaves the MIM elsewhere fails MIM.e.
+    # The tab spans the MIM's height plus 20 nm, because a TopMetal1 edge that
+    # leaves the MIM elsewhere fails MIM.e. It covers a small plate whole, since
+    # a sliver of plate beside it fails TM1.a.
     plate = extent(cap, "tm1")[0].moved(mim_left, mim_low)
-    box(cell, "tm1", column - 820, mim_low - 20, plate.left + 1000, mim_high + 20)
+    reach = plate.right if plate.height() < 3000 else plate.left + 1000
+    box(cell, "tm1", column - 820, mim_low - 20, reach, mim_high + 20)
     box(cell, "m5", column - 310, y - 310, column + 310, y + 310)
     via(cell, column, y, "m4", "tm1")
     strap(cell, "m4", column, y, column, track_y[plus])
     via(cell, column, track_y[plus], "m3", "m4")
     pads(cell, "m4", column, (y, track_y[plus]))
 
-    # Bottom plate through a Metal5 tab
+    # Bottom plate tab
     column = device.x + 1500
     y = min(max(track_y[minus], mim_low - 290), mim_high + 290)
     box(cell, "m5", column - 310, y - 310, mim_left - 590, y + 310)
@@ -597,108 +787,452 @@ def capacitor(layout, cell, device, middle, track_y):
     strap(cell, "m4", column, y, column, track_y[minus])
     via(cell, column, track_y[minus], "m3", "m4")
     pads(cell, "m4", column, (y, track_y[minus]))
+    return db.Box(device.x - 1200, mim_low - 1000, mim_left + size + 1000, mim_high + 1000)
+
+
+# ============================================================================
+# Blocks
+# ============================================================================
+def ring(layout):
+    parts = table(RING)
+    stages = {stage: {"ps": parts[f"ps{stage}"].split(16), "pi": parts[f"pi{stage}"],
+                      "ni": parts[f"ni{stage}"], "ns": parts[f"ns{stage}"].split(2)} for stage in (1, 2, 3)}
+    switch = parts["pw3"].split(8)
+    reset = parts["rn3"]
+    for device in switch + [reset] + [one for stage in stages.values() for one in stage["ps"] + stage["ns"]]:
+        device.draw(layout)
+
+    # Columns 2, 1, 3 and the switch
+    column = stages[1]["ps"][0].width
+    gap = 4 * RISER
+    stage_x = {2: 0, 1: column + gap, 3: 2 * (column + gap)}
+    switch_x = 3 * (column + gap)
+    right = switch_x + switch[0].width
+    risers = {"pq2": -RISER, "ns2": -2 * RISER, "ring_tune": -3 * RISER, "bias_p": -4 * RISER,
+              "pq1": stage_x[1] - RISER, "ns1": stage_x[1] - 2 * RISER, "ns3": stage_x[3] - RISER,
+              "pw3": switch_x - RISER, "pq3": switch_x - 2 * RISER,
+              "carrier": right + RISER, "run_b": right + 2 * RISER}
+
+    # Starve rows, a part of every stage and of the switch in each
+    starves = []
+    for row in range(8):
+        lower, upper = [], []
+        for devices, x in [(stages[stage]["ps"], stage_x[stage]) for stage in (1, 2, 3)]:
+            for device, side in zip(devices[2 * row:2 * row + 2], (lower, upper)):
+                device.x = x
+                side.append(device)
+        switch[row].x = switch_x
+        lower.append(switch[row])
+        starves.append(Pair(lower, upper, "pp"))
+
+    # Inverters under their columns
+    for stage, devices in stages.items():
+        for name in ("pi", "ni"):
+            device = devices[name]
+            device.single = True
+            device.draw(layout)
+            device.x = stage_x[stage] + (column - device.width) // 2 // 10 * 10
+    reset.x = stages[3]["ni"].x + stages[3]["ni"].width
+    core = Pair([stages[stage]["ni"] for stage in (1, 2, 3)] + [reset], [stages[stage]["pi"] for stage in (1, 2, 3)],
+                "np", lines=(["run_b"], ["ns1", "ns2", "ns3"], ["n1"], ["n2"], ["carrier"], ["pq1", "pq2", "pw3"]),
+                pitch=1300)
+
+    # Tune starves, two parts under each column
+    lower, upper = [], []
+    for stage in (1, 2, 3):
+        for device, side in zip(stages[stage]["ns"], (lower, upper)):
+            device.x = stage_x[stage] + (column - device.width) // 2 // 10 * 10
+            side.append(device)
+    tune = Pair(lower, upper, "nn", caps=[parts["dtune"]])
+
+    # Tune decoupling over the upper starve rows, clear of the core's tracks
+    parts["dtune"].at = -4 * RISER - 2300
+    parts["dtune"].top = True
+
+    # n1 and n2 run longer than their own span, so the three stage nodes carry
+    # alike wire with the carrier's hop to the buffer counted.
+    straps = [("vss", -11 * RISER - 800), ("vdd", -11 * RISER - 800 - STRAP - 800)]
+    drawn = rows(layout, "ring", [tune, core] + starves, PORTS["ring"], risers, equal=("n1", "n2", "carrier"),
+                 straps=straps, pad=(("n1", "n2"), PAD_LENGTH, -2 * RISER, right + RISER))
+    drawn.core = core
+    drawn.supply = [("vdd", stage_x[2] + column // 2), ("vss", stage_x[1] + column // 2),
+                    ("vdd", stage_x[3] + column // 2), ("vss", switch_x + switch[0].width // 2)]
+    drawn.decap_x = stage_x[3] + column - um(DECAP)
+    return drawn
+
+
+def edge_chain(layout):
+    parts = table(EDGE_CHAIN)
+    for name in ("b1p", "b1n"):
+        parts[name].spacing = 2 * STUB_GROUP
+
+    # Window logic over the glitch
+    lower, upper, stubs = feed(
+        layout, parts,
+        "|gate_b m2n m1n e3n e2n e1n l2n l1n |line h2n h1n f1n |fire_b d4n d3n rn d1n n2n n1n t1n",
+        "|gate_b m2p m1p e3p e2p e1p l2p l1p |line h2p h1p g3p k3p f1p |fire_b d4p d3p rp d1p n2p n1p t1p")
+    window = Pair(lower, upper, "np", caps=[parts["rc"]], lines=(["fire_b"],), pitch=1000)
+
+    # Hold, go and run_b stages
+    pairs = [
+        window,
+        Pair(named(layout, parts, "c2p c1p k1p k2p j1p j2p"), named(layout, parts, "c2n c1n k3n k1n k2n j1n j2n"),
+             "pn"),
+        Pair(named(layout, parts, "g1n g2n g3n"), named(layout, parts, "g1p"), "np"),
+        Pair(named(layout, parts, "g2p"), [], "pn"),
+        Pair(named(layout, parts, "a3n a2n a1n b1n"), named(layout, parts, "a3p a2p a1p b1p"), "np"),
+    ]
+    end = max(one.x + one.width for pair in pairs[1:] for one in pair.lower + pair.upper)
+    shift = end - max(one.x + one.width for one in window.lower + window.upper)
+    for device in window.lower + window.upper:
+        device.x += shift
+    risers = {"run_b": -3 * RISER, "run": -2 * RISER, "active": -RISER}
+    risers.update({net: x + shift for net, x in stubs.items()})
+    return rows(layout, "edge_chain", pairs, PORTS["edge_chain"], risers, straps="right")
+
+
+def glitch(layout):
+    parts = table(GLITCH)
+
+    # Clamp drive, sense, NOR and window
+    lower, upper, stubs = feed(layout, parts, "c2p c1p g2p g1p |gate q2 q1 q1s |fire_b |line w1p w2p",
+                               "c2n c1n g2n g1n |gate q4 q3 q3s |fire_b |line w1n w2n")
+    logic = Pair(lower, upper, "pn")
+
+    # Delay line and range capacitor
+    below, above = named(layout, parts, "n2s n2 nr hs2 n3 n1"), named(layout, parts, "p2s p2 p3s p3 p1s p1")
+    shift = stubs["fire_b"] - COLUMN - max(one.x + one.width for one in below + above)
+    for device in below + above:
+        device.x += shift
+    parts["cr"].at = shift - 2000
+    delay = Pair(below, above, "np", caps=[parts["cr"]])
+    stubs.update({"gate_b": -RISER, "bias_p": -2 * RISER})
+    return rows(layout, "glitch", [delay, logic], PORTS["glitch"], stubs, straps="right")
+
+
+def bias(layout):
+    parts = table(BIAS)
+    lower = named(layout, parts, "top1 top2 bot1 top3 top4 top5 top6 bot2 top7 top8 foot")
+    pair = Pair(lower, named(layout, parts, "pullup"), "np", caps=[parts["decouple"]])
+    return rows(layout, "bias", [pair], PORTS["bias"], {"bias_p": -RISER, "enable": -2 * RISER},
+                straps="right", over=True)
+
+
+def buffer(layout, core):
+    parts = table(BUFFER)
+    parts["ip"].single = parts["in"].single = True
+    pair = Pair(named(layout, parts, "in dn"), named(layout, parts, "ip up"), "np",
+                lines=(["drive"], ["mid"], [], [], ["carrier"], []), pitch=core.pitch, tall=core.top - core.base)
+    return rows(layout, "buffer", [pair], PORTS["buffer"], {"carrier": -RISER}, straps=())
+
+
+def attenuator(layout, drive_y):
+    parts = table(ATTENUATOR)
+    column = -2 * RISER
+    pair = Pair(named(layout, parts, "clamp"), named(layout, parts, "switch"), "nn")
+    drawn = rows(layout, "attenuator", [pair], PORTS["attenuator"], {"sw_in": column}, straps="right")
+    cell = drawn.cell
+
+    # DC block top plate
+    block = parts["block"]
+    size = um(block.w)
+    track = pair.track_y["sw_in"]
+    mim_left = column - 1500 - size
+    mim_low, mim_high = pair.base, pair.base + size
+    cap = pcell(layout, "cmim", w=block.w, l=block.l)
+    cell.insert(db.CellInstArray(cap.cell_index(), db.Trans(mim_left, mim_low)))
+    plate = extent(cap, "tm1")[0].moved(mim_left, mim_low)
+    box(cell, "tm1", plate.right - 1000, mim_low - 20, column + 820, mim_high + 20)
+    box(cell, "m5", column - 310, track - 310, column + 310, track + 310)
+    via(cell, column, track, "m4", "tm1")
+    pads(cell, "m4", column, (track,))
+
+    # DC block bottom plate
+    drive = mim_left - 1500
+    y = min(max(drive_y, mim_low + 600), mim_high - 600)
+    box(cell, "m5", drive - 310, y - 310, mim_left - 590, y + 310)
+    via(cell, drive, y, "m4", "m5")
+    strap(cell, "m4", drive, y - 600, drive, y + 600)
+    pin(cell, "m4", drive - WIRE // 2, y - 400, drive + WIRE // 2, y + 400, "drive")
+    drawn.ports["drive"] = (drive, y - 600, y + 600)
+    drawn.avoid.append((drive - 1000, column + 1200))
+    drawn.caps.append(db.Box(drive - 1000, mim_low - 1000, column + 1200, mim_high + 1000))
+    drawn.box = cell.bbox()
+    return drawn
 
 
 # ============================================================================
 # Core
 # ============================================================================
-STACK = ["attenuator", "buffer", "ring", "bias", "glitch", "edge_chain"]
-SPINES = ["rf_out", "drive", "gate", "gate_b", "carrier", "run", "run_b", "ring_tune",
-          "bias_p", "enable", "glitch_tune", "range", "fire_b", "line", "trigger"]
-PORTS = ["trigger", "enable", "range", "ring_tune", "glitch_tune", "rf_out"]
-PROBES = ["run", "run_b", "carrier", "drive", "gate", "gate_b", "line", "fire_b"]
-DECAPS = 4
-DECAP_SIZE = "57.7u"
-SPINE_WIDTH = 800
-SPINE_PITCH = 1300
-SUPPLY_WIDTH = 3000
-BLOCK_GAP = 3000
+DECAP = "57.7u"
+GAP = 4600
+BUS = 3000
+
+
+class Placed:
+    """Block instance in core coordinates"""
+
+    def __init__(self, cell, drawn, x, y):
+        self.drawn, self.x, self.y = drawn, x, y
+        cell.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans(x, y)))
+        self.box = drawn.box.moved(x, y)
+
+    def port(self, net):
+        x, low, high = self.drawn.ports[net]
+        return self.x + x, self.y + low, self.y + high
+
+    def track(self, net):
+        return self.y + self.drawn.tracks[net][1]
+
+
+# Columns of the vertical hops, which the supply cuts keep clear of
+HOPS = []
+
+
+def hop(cell, points):
+    """Metal4 verticals, Metal3 horizontals"""
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        strap(cell, "m4" if x0 == x1 else "m3", x0, y0, x1, y1)
+        if x0 == x1:
+            HOPS.append(x0)
+    for x, y in points[1:-1]:
+        via(cell, x, y, "m3", "m4")
+    for (x, y), (other, _) in ((points[0], points[1]), (points[-1], points[-2])):
+        if x != other:
+            via(cell, x, y, "m3", "m4")
+
+
+def join(cell, y, points):
+    """Metal3 lane with Metal4 drops"""
+    xs = [x for x, _ in points]
+    strap(cell, "m3", min(xs), y, max(xs), y)
+    for x, height in points:
+        strap(cell, "m4", x, y, x, height)
+        via(cell, x, y, "m3", "m4")
+        HOPS.append(x)
+
+
+def decap(layout, cell, x, y):
+    cap = pcell(layout, "cmim", w=DECAP, l=DECAP)
+    cell.insert(db.CellInstArray(cap.cell_index(), db.Trans(x, y)))
+    return db.Box(x, y, x + um(DECAP), y + um(DECAP))
+
+
+def supply(cell, net, x, low, high, placed, decaps, keep):
+    """Supply strap cut down to its rails"""
+    layer, half = ("tm1", 1000) if net == "vdd" else ("m5", 1000)
+    margin = 1700 if net == "vdd" else 300
+    spans = [(low, high)]
+    blocked = list(keep)
+    if net == "vdd":
+        blocked += [one for one in decaps if not one.left + 200 <= x - half < x + half <= one.right - 200]
+    for other in blocked:
+        if other.left - half - margin < x < other.right + half + margin:
+            spans = [piece for start, end in spans
+                     for piece in ((start, min(end, other.bottom - margin)), (max(start, other.top + margin), end))
+                     if piece[1] - piece[0] > 3000]
+
+    def clear(bottom, top):
+        inside = any(start <= bottom and top <= end for start, end in spans)
+        return inside and not any(one.left - 1000 < x < one.right + 1000 and one.bottom - 1000 < top
+                                  and bottom < one.top + 1000 for one in decaps + keep)
+
+    # Cuts on straps and rails
+    stacks = []
+    for block in placed:
+        drawn = block.drawn
+        for other, strap_x in drawn.straps:
+            if other == net and block.x + strap_x == x:
+                ys = [block.y + bottom for _, bottom in drawn.rails]
+                for bottom in range(min(ys), max(ys) + RAIL - 2000 + 1, 2000):
+                    if clear(bottom, bottom + 2000):
+                        stacks.append((bottom, bottom + 2000, STRAP // 2, ("m3", "m4")))
+        if not block.x + drawn.span[0] + 1000 < x < block.x + drawn.span[1] - 1000:
+            continue
+        if any(block.x + one - half - 300 < x < block.x + two + half + 300 for one, two in drawn.avoid):
+            continue
+        if any(abs(x - other) < half + 700 for other in HOPS):
+            continue
+        for rail, bottom in drawn.rails:
+            bottom += block.y
+            if rail == net and clear(bottom, bottom + RAIL):
+                stacks.append((bottom, bottom + RAIL, half, ("m2", "m3", "m4")))
+    for bottom, top, width, levels in stacks:
+        for level in levels + (("m5",) if net == "vdd" else ()):
+            if level != levels[0]:
+                box(cell, level, x - width, bottom, x + width, top)
+            cuts(cell, level, x - width, bottom, x + width, top)
+    for start, end in spans:
+        if start == low or end == high or any(start <= one[0] < end for one in stacks):
+            box(cell, layer, x - half, start, x + half, end)
 
 
 def core(layout, blocks):
-    """Blocks stacked flush right, a spine for each joining net, decaps on top."""
     cell = layout.create_cell("outgap")
-    edge = 0
-    spine_x = {net: edge + 2000 + index * SPINE_PITCH for index, net in enumerate(SPINES)}
-    vdd_x = edge + 2000 + len(SPINES) * SPINE_PITCH + 1500
-    vss_x = vdd_x + 2000
-    reach = {net: [] for net in SPINES}
-    rails = {"vdd": [], "vss": []}
+    ring = Placed(cell, blocks["ring"], 0, 0)
+    base = blocks["ring"].core.base
+    right = blocks["ring"].span[1]
 
-    # Blocks
-    y = 0
-    for name in STACK:
-        drawn = blocks[name]
-        frame = drawn.cell.bbox()
-        origin = db.Point(edge - drawn.right, y - frame.bottom)
-        cell.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans(origin)))
-        for net, port_y in drawn.ports.items():
-            height = origin.y + port_y
-            strap(cell, "m3", edge - 400, height, spine_x[net], height)
-            via(cell, spine_x[net], height, "m3", "m4")
-            reach[net].append(height)
-        for rail, (low, high) in drawn.rails.items():
-            low, high = origin.y + low, origin.y + high
-            end = vdd_x if rail == "vdd" else vss_x
-            box(cell, "m1", origin.x + drawn.rail_end - 10, low, end + 500, high)
-            box(cell, "m2", origin.x + drawn.rail_end - 10, low, end + 500, high)
-            supply(cell, end, low, high)
-            rails[rail].append((low + high) // 2)
-        if name == "attenuator":
-            x, height = drawn.tracks["sw_in"]
-            sw_in = (origin.x + x, origin.y + height)
-        y += frame.height() + BLOCK_GAP
+    # Row beside the ring core
+    buffer = Placed(cell, blocks["buffer"], right + 1500 - blocks["buffer"].span[0], base)
+    for rail, bottom in blocks["buffer"].rails:
+        for layer in ("m1", "m2"):
+            box(cell, layer, right - 100, base + bottom, buffer.x + blocks["buffer"].span[0] + 100,
+                base + bottom + RAIL)
+    drive_x = buffer.port("drive")[0] + 2 * RISER
+    atten = Placed(cell, blocks["attenuator"], drive_x - blocks["attenuator"].ports["drive"][0], base)
+    glitch = Placed(cell, blocks["glitch"], atten.box.right + GAP - blocks["glitch"].box.left, base)
+    row_top = max(buffer.box.top, atten.box.top, glitch.box.top)
 
-    # Decoupling over the supply straps
-    size = um(DECAP_SIZE)
-    pitch = size + 1200 + 3000 + 2300
-    start = edge - DECAPS * pitch
-    low_strap = y + 1000 + SUPPLY_WIDTH // 2
-    high_strap = low_strap + SUPPLY_WIDTH + 1000
-    middle = high_strap + SUPPLY_WIDTH // 2 + 1000 + size // 2
-    for index in range(DECAPS):
-        decap = Device(f"decap{index + 1} cmim {DECAP_SIZE} {DECAP_SIZE} - vdd vss")
-        decap.x = start + index * pitch + 800
-        capacitor(layout, cell, decap, middle, {"vdd": high_strap, "vss": low_strap})
-    for rail, height in (("vss", low_strap), ("vdd", high_strap)):
-        x = vss_x if rail == "vss" else vdd_x
-        strap(cell, "m3", start, height, x, height, SUPPLY_WIDTH, 500)
-        supply(cell, x, height - SUPPLY_WIDTH // 2, height + SUPPLY_WIDTH // 2, bottom="m3")
-        rails[rail].append(height)
-    top = middle + size // 2 + 1500
+    # Edge chain above, divider below
+    edge_drawn, bias_drawn = blocks["edge_chain"], blocks["bias"]
+    edge_x = max(right + 1500 - edge_drawn.box.left,
+                 min(glitch.port("fire_b")[0] - edge_drawn.ports["fire_b"][0], glitch.box.right - edge_drawn.box.right))
+    edge = Placed(cell, edge_drawn, edge_x, row_top + GAP - edge_drawn.box.bottom)
+    bias = Placed(cell, bias_drawn, right + 1500 - bias_drawn.box.left, base - GAP - bias_drawn.box.top)
+    lanes = [base - 800 - index * COLUMN for index in range(6)]
+    high_lanes = [row_top + 800 + index * COLUMN for index in range(6)]
+    through = right + 750
+    side = max(glitch.box.right, edge_drawn.box.right + right) + 2000
 
-    # Supply straps and spines
-    for rail, x in (("vdd", vdd_x), ("vss", vss_x)):
-        box(cell, "m4", x - 500, min(rails[rail]) - 500, x + 500, top)
-        pin(cell, "m4", x - 500, top - 1000, x + 500, top, rail)
-    for net, heights in reach.items():
-        x = spine_x[net]
-        upper = top if net in PORTS else max(heights) + 400
-        box(cell, "m4", x - SPINE_WIDTH // 2, min(heights) - 400, x + SPINE_WIDTH // 2, upper)
-        if net in PORTS:
-            pin(cell, "m4", x - SPINE_WIDTH // 2, top - 1000, x + SPINE_WIDTH // 2, top, net)
-        else:
-            label(cell, "m4", x, min(heights), net)
-    label(cell, "m3", *sw_in, "xatten/sw_in")
-    return cell
+    # Carrier on the shared track
+    carrier_x = buffer.port("carrier")[0]
+    y = ring.track("carrier")
+    strap(cell, "m3", ring.port("carrier")[0], y, carrier_x, y)
 
+    # Drive to the DC block
+    x, low, high = buffer.port("drive")
+    y = buffer.track("drive")
+    strap(cell, "m4", x, y, drive_x, y)
 
-def supply(cell, x, low, high, bottom="m1"):
-    """Cuts two wide from a rail up to a Metal4 supply strap."""
-    levels = METALS[METALS.index(bottom):METALS.index("m4") + 1]
-    for level in levels[1:-1]:
-        box(cell, level, x - 500, low, x + 500, high)
-    for level in levels[:-1]:
-        cut, size = CUTS[level]
-        for offset in (-250, 250):
-            for height in range(low + 250, high - 200, 500):
-                box(cell, cut, x + offset - size // 2, height - size // 2, x + offset + size // 2, height + size // 2)
+    # run_b and run
+    x, low, high = edge.port("run_b")
+    ring_x, ring_low, ring_high = ring.port("run_b")
+    y = min((ring.y + one for one in blocks["ring"].levels["run_b"] if ring.y + one > row_top),
+            key=lambda one: abs(one - (low + high) // 2))
+    strap(cell, "m4", x, y, x, low)
+    via(cell, x, y, "m3", "m4")
+    strap(cell, "m3", ring_x, y, x, y)
+    x, low, high = edge.port("run")
+    y = edge.y + edge_drawn.levels["run"][0]
+    stub = blocks["ring"].ports["run_b"][0] + RISER
+    strap(cell, "m3", stub, y, x, y)
+    via(cell, stub, y, "m3", "m4")
+    strap(blocks["ring"].cell, "m4", stub, y - 600, stub, y + 600)
+    pin(blocks["ring"].cell, "m4", stub - WIRE // 2, y - 400, stub + WIRE // 2, y + 400, "run")
+    blocks["ring"].ports["run"] = (stub, y - 600, y + 600)
+    blocks["ring"].avoid.append((stub - 600, stub + 600))
+
+    # active to the divider
+    x, low, high = edge.port("active")
+    bias_x, bias_low, bias_high = bias.port("enable")
+    hop(cell, [(x, low), (x, high_lanes[5]), (through, high_lanes[5]), (through, lanes[1]),
+               (bias_x, lanes[1]), (bias_x, bias_high)])
+
+    # bias_p from the divider
+    x, low, high = bias.port("bias_p")
+    ring_x, ring_low, ring_high = ring.port("bias_p")
+    glitch_x, glitch_low, glitch_high = glitch.port("bias_p")
+    below = ring.box.bottom - 1000
+    join(cell, below, [(ring_x, ring_low), (x, low)])
+    join(cell, lanes[0], [(x, high), (glitch_x, glitch_low)])
+
+    # Glitch nets above the row
+    x, low, high = atten.port("gate")
+    glitch_x, glitch_low, glitch_high = glitch.port("gate")
+    hop(cell, [(x, high), (x, high_lanes[0]), (glitch_x, high_lanes[0]), (glitch_x, glitch_high)])
+    join(cell, high_lanes[2], [(atten.port("gate_b")[0], atten.port("gate_b")[2]),
+                               (glitch.port("gate_b")[0], glitch.port("gate_b")[2]),
+                               (edge.port("gate_b")[0], edge.port("gate_b")[1])])
+    for lane, net in ((1, "fire_b"), (3, "line")):
+        x, low, high = edge.port(net)
+        glitch_x, glitch_low, glitch_high = glitch.port(net)
+        hop(cell, [(glitch_x, glitch_high), (glitch_x, high_lanes[lane]), (x, high_lanes[lane]), (x, low)])
+
+    # Decoupling
+    size = um(DECAP)
+    left = blocks["ring"].decap_x
+    decaps = [
+        decap(layout, cell, left, ring.box.bottom - 2000 - size),
+        decap(layout, cell, right + 1500, edge.box.top - 1000 - size),
+        decap(layout, cell, right + 2500 + size, edge.box.top - 1000 - size),
+        decap(layout, cell, bias.box.right + 2600, bias.box.top - size),
+    ]
+
+    # Supply straps and buses
+    # vdd runs on TopMetal1 and vss on Metal5, so a strap that crosses a decap
+    # joins only the plate of its own net.
+    placed = [ring, buffer, atten, glitch, edge, bias]
+    keep = [one.moved(block.x, block.y) for block in placed for one in block.drawn.caps]
+    core_pair = blocks["ring"].core
+    channel = db.Box(ring.box.left, core_pair.low_y + core_pair.low_height,
+                     ring.box.right, core_pair.up_y - core_pair.up_height)
+    keep.append(channel.enlarged(0, -1500))
+    bottom = min(one.bottom for one in decaps + [edge.box]) - 1500
+    top = max(one.top for one in decaps + [ring.box]) + 1000
+    xs = list(blocks["ring"].supply)
+    for block in placed:
+        others = list(xs)
+        for net, x in block.drawn.straps:
+            if all(abs(block.x + x - other) > 3000 or name == net for name, other in others):
+                xs.append((net, block.x + x))
+    for index, x in enumerate(range(ring.box.right + 6000, side, 14000)):
+        net = "vdd" if index % 2 else "vss"
+        if all(abs(x - other) > 6000 for _, other in xs):
+            xs.append((net, x))
+
+    # Decap straps
+    def free(x, low, high):
+        return not any(one.left - 2800 < x < one.right + 2800 and one.bottom < high and low < one.top
+                       for one in keep)
+
+    for one in decaps:
+        for net in ("vdd", "vss"):
+            paths = ((one.bottom, top + BUS), (bottom - BUS, one.top))
+            inside = [x for name, x in xs if name == net and one.left + 1500 < x < one.right - 1500]
+            if any(free(x, *path) for x in inside for path in paths):
+                continue
+            x = next(x for x in range(one.left + 1500, one.right - 1500, 500)
+                     if any(free(x, *path) for path in paths) and all(abs(x - other) > 4000 for _, other in xs))
+            xs.append((net, x))
+    for net, x in xs:
+        supply(cell, net, x, bottom - BUS, top + BUS, placed, decaps, keep)
+    west = min(x for _, x in xs) - 1000
+    east = max(side, max(x for _, x in xs)) + 1000
+    for layer in ("m5", "tm1"):
+        box(cell, layer, west, bottom - BUS, east, bottom)
+        box(cell, layer, west, top, east, top + BUS)
+    pin(cell, "m5", west, bottom - BUS, west + 2000, bottom, "vss")
+    pin(cell, "tm1", west, top, west + 2000, top + BUS, "vdd")
+
+    # Pins and probe labels
+    for net, block in (("trigger", edge), ("enable", edge), ("range", glitch), ("glitch_tune", glitch),
+                       ("ring_tune", ring), ("rf_out", atten)):
+        x, low, high = block.port(net)
+        box(cell, "m4", x - WIRE // 2, high - 1000, x + WIRE // 2, high)
+        pin(cell, "m4", x - WIRE // 2, high - 1000, x + WIRE // 2, high, net)
+    for net, block in (("run", edge), ("run_b", edge), ("carrier", buffer), ("drive", atten),
+                       ("gate", atten), ("gate_b", atten), ("line", glitch), ("fire_b", glitch)):
+        x, low, high = block.port(net)
+        y = (low + high) // 2
+        box(cell, "m4", x - WIRE // 2, y - 300, x + WIRE // 2, y + 300)
+        label(cell, "m4", x, y, net)
+    x, y = atten.drawn.tracks["sw_in"]
+    x, y = atten.x + x, atten.y + y
+    box(cell, "m3", x - 300, y - WIRE // 2, x + 300, y + WIRE // 2)
+    label(cell, "m3", x, y, "xatten/sw_in")
+    return cell, [ring, buffer, atten, glitch, edge, bias]
 
 
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
-    blocks = {name: block(layout, name, *entry) for name, entry in BLOCKS.items()}
+    blocks = {"ring": ring(layout)}
+    blocks["buffer"] = buffer(layout, blocks["ring"].core)
+    blocks["attenuator"] = attenuator(layout, blocks["buffer"].tracks["drive"][1])
+    blocks["bias"] = bias(layout)
+    blocks["glitch"] = glitch(layout)
+    blocks["edge_chain"] = edge_chain(layout)
     core(layout, blocks)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
