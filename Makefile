@@ -9,8 +9,10 @@ BENCH   ?= pulse
 CORNER  ?= tt
 
 GDS     := build/gds/outgap.gds
+MAGIC   := build/extracted/outgap.spice
+FINGERS := build/extracted/outgap_nf.spice
 
-.PHONY: setup gds pulse sim unit test crossings clean
+.PHONY: setup gds extract pulse sim unit test crossings clean
 
 # Python package and its test tools
 setup:
@@ -22,19 +24,26 @@ gds: setup $(GDS)
 $(GDS): layout/outgap.py
 	$(PYTHON) layout/outgap.py
 
+# Extracted core, fingers joined as the kit's model describes them
+extract: gds $(FINGERS)
+
+$(FINGERS): $(GDS) $(wildcard cells/*.spice)
+	$(SIGNOFF) extract signoff/outgap_drawn.toml outgap
+	$(PYTHON) -m outgap.netlist $(MAGIC) $(FINGERS)
+
 # One pulse pattern at the typical corner, with its figures
-pulse: setup
+pulse: extract
 	$(SIGNOFF) sim signoff/outgap.toml pulse --corner tt --samples 0
 
 # Any bench at any corner while designing
-sim: setup
+sim: extract
 	$(SIGNOFF) sim signoff/outgap.toml $(BENCH) --corner $(CORNER) --samples 0
 
 unit: setup
 	$(PYTHON) -m pytest -q
 
-# Drawn core, unit tests, then every configuration, then the open items
-test: gds unit
+# Drawn and extracted core, unit tests, then every configuration, then the open items
+test: extract unit
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -44,7 +53,7 @@ test: gds unit
 	exit $$status
 
 # Block benches at the crossing corners, outside CI
-crossings: setup
+crossings: extract
 	$(SIGNOFF) run signoff/crossings.toml
 
 clean:

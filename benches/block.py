@@ -56,7 +56,7 @@ def main():
 
     # One thread a run, kit models found by name
     init = [f"osdi '{kit / 'osdi' / name}'" for name in OSDI]
-    init += ["set num_threads=1", f"setcs sourcepath = ( $sourcepath {ROOT} )"]
+    init += ["set num_threads=1", f"setcs sourcepath = ( $sourcepath {ROOT} {ROOT / 'cells'} )"]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
 
     text = deck.read_text().splitlines()

@@ -10,33 +10,28 @@
 .include cells/bias.spice
 .include benches/conditions.spice
 
+* ----------------------------------------------------------------------------
 * Core with one supply a block
-.subckt outgap_split trigger enable range ring_tune glitch_tune rf_out vdd vss vdd_edge vdd_glitch vdd_ring vdd_buffer vdd_bias
+* ----------------------------------------------------------------------------
+* The blocks and loads are those of the core, with each block's vdd brought
+* out so that a zero-volt source can read its current.
+.subckt outgap_split trigger enable range ring_tune glitch_tune rf_out vdd vss
++ vdd_edge vdd_glitch vdd_ring vdd_buffer vdd_bias
 
-* ----------------------------------------------------------------------------
-* Blocks
-* ----------------------------------------------------------------------------
-* The bias divider takes the edge chain's active, so an enable fall waits
-* for the window to end.
-Xedge       trigger enable line gate_b fire_b run run_b active vdd_edge vss     edge_chain
-Xglitch     fire_b glitch_tune range bias_p gate gate_b line vdd_glitch vss       glitch
-Xring       run run_b ring_tune bias_p carrier vdd_ring vss                     ring
-Xbuffer     carrier drive vdd_buffer vss                                          buffer
-Xatten      drive gate gate_b rf_out vss                                   attenuator
-Xbias       active bias_p vdd_bias vss                                          bias
+Xedge       trigger enable line gate_b fire_b run run_b active vdd_edge vss  edge_chain
+Xglitch     fire_b glitch_tune range bias_p gate gate_b line vdd_glitch vss  glitch
+Xring       run run_b ring_tune bias_p carrier vdd_ring vss                  ring
+Xbuffer     carrier drive vdd_buffer vss                                     buffer
+Xatten      drive gate gate_b rf_out vss                                     attenuator
+Xbias       active bias_p vdd_bias vss                                       bias
 
-* ----------------------------------------------------------------------------
 * Supply decoupling
-* ----------------------------------------------------------------------------
-* Four 5 pF units, because the kit's MIM stops at 8 pF.
 Xdecap1     vdd vss  cap_cmim   w=57.7u l=57.7u
 Xdecap2     vdd vss  cap_cmim   w=57.7u l=57.7u
 Xdecap3     vdd vss  cap_cmim   w=57.7u l=57.7u
 Xdecap4     vdd vss  cap_cmim   w=57.7u l=57.7u
 
-* ----------------------------------------------------------------------------
 * Estimated wire loads
-* ----------------------------------------------------------------------------
 Xw_trigger  trigger      vss  cparasitic c=4f
 Xw_enable   enable       vss  cparasitic c=4f
 Xw_range    range        vss  cparasitic c=4f
@@ -56,45 +51,65 @@ Xw_rf_out   rf_out       vss  cparasitic c=8f
 
 .ends outgap_split
 
-.param range_level = {vdd}
-.param ring_tune_level = 0.648
-.param glitch_tune_level = 0.792
-Vtrigger trigger_source 0 PULSE({vdd} 0 1n 125p 125p 875p 2n 6)
-Venable enable_source 0 {vdd}
+* ----------------------------------------------------------------------------
+* Supply and pins
+* ----------------------------------------------------------------------------
+* Trigger edges are 100 ps from 10 to 90%. The tune sources pick the
+* corner's trim for 4.3 GHz and a 900 ps glitch from vdd and the
+* temperature; the tt pair is the one the energy bench's trim search finds.
 Vsupply    supply          0            {vdd}
 Rsupply    supply          vdd          {supply_ohm}
+
+Vtrigger   trigger_source  0            PULSE({vdd} 0 1n 125p 125p 875p 2n 6)
 Rtrigger   trigger_source  trigger      {source_ohm}
+Venable    enable_source   0            {vdd}
 Renable    enable_source   enable       {source_ohm}
-Vrange     range_source    0            {range_level}
+Vrange     range_source    0            {vdd}
 Rrange     range_source    range        {source_ohm}
-Vring      ring_source     0            {ring_tune_level}
+Bring      ring_source     0            V = {vdd} > 1.23 ? 0.505 : ({vdd} < 1.17 ? (temper > 35 ? 0.79 : 0.81) : 0.674)
 Rring      ring_source     ring_tune    {tune_ohm}
-Vglitch    glitch_source   0            {glitch_tune_level}
+Bglitch    glitch_source   0            V = {vdd} > 1.23 ? 0.68 : ({vdd} < 1.17 ? (temper > 35 ? 0.885 : 0.91) : 0.795)
 Rglitch    glitch_source   glitch_tune  {tune_ohm}
-Ve vdd ve 0
-Vg vdd vg 0
-Vr vdd vr 0
-Vb vdd vb 0
-Vi vdd vi 0
-Xcore      trigger enable range ring_tune glitch_tune rf_out vdd 0 ve vg vr vb vi outgap_split
+
+* ----------------------------------------------------------------------------
+* Block supply sensing
+* ----------------------------------------------------------------------------
+Vedge      vdd             vdd_edge     0
+Vglitch    vdd             vdd_glitch   0
+Vring      vdd             vdd_ring     0
+Vbuffer    vdd             vdd_buffer   0
+Vbias      vdd             vdd_bias     0
+
+Xcore      trigger enable range ring_tune glitch_tune rf_out vdd 0
++          vdd_edge vdd_glitch vdd_ring vdd_buffer vdd_bias outgap_split
 Xport      rf_out 0 port_network
+
 .control
+set num_threads=1
 tran 1p 13n
-let p_edge = i(ve)*v(vdd)
-let p_glitch = i(vg)*v(vdd)
-let p_ring = i(vr)*v(vdd)
-let p_buffer = i(vb)*v(vdd)
-let p_bias = i(vi)*v(vdd)
-let p_total = -i(vsupply)*v(supply)
-meas tran e_edge integ p_edge from=3n to=13n
-meas tran e_glitch integ p_glitch from=3n to=13n
-meas tran e_ring integ p_ring from=3n to=13n
-meas tran e_buffer integ p_buffer from=3n to=13n
-meas tran e_bias integ p_bias from=3n to=13n
-meas tran e_total integ p_total from=3n to=13n
-meas tran run_up when v(xcore.run)=0.6 rise=3
-meas tran run_dn when v(xcore.run)=0.6 fall=3
-meas tran fb_dn when v(xcore.fire_b)=0.6 fall=3
+
+* ----------------------------------------------------------------------------
+* Energy per pulse, pulses two to six
+* ----------------------------------------------------------------------------
+* The first pulse starts from the operating point, so it is left out.
+let pulses = 5
+foreach block edge glitch ring buffer bias
+  let power = i(v$block) * v(vdd)
+  meas tran energy integ power from=3n to=13n
+  let block_pj = 1e12 * energy / pulses
+  echo "$block: energy_pj =" $&block_pj
+end
+let power = -i(vsupply) * v(supply)
+meas tran energy integ power from=3n to=13n
+let total_pj = 1e12 * energy / pulses
+echo "total: energy_pj =" $&total_pj
+
+* ----------------------------------------------------------------------------
+* Third window
+* ----------------------------------------------------------------------------
+meas tran run_up  when v(xcore.run)=0.6 rise=3
+meas tran run_dn  when v(xcore.run)=0.6 fall=3
+meas tran fb_dn   when v(xcore.fire_b)=0.6 fall=3
 meas tran gate_dn when v(xcore.gate)=0.6 fall=3
 .endc
 .end

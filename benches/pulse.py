@@ -24,12 +24,12 @@ def bench():
     run = Run("pattern", pins,
               trigger_pwl(PATTERN, corner.vdd), 1e-9 + len(PATTERN) * BIT_PERIOD + 0.5e-9,
               ["v(rf_out)", "v(xcore.gate)", "v(xcore.run)", "v(xcore.carrier)",
-               "v(xcore.xatten.sw_in)", "i(vring)"])
+               "v(xcore.xatten_sw_in)", "i(vring)"])
     table = simulate(corner, run)
     t = table["time"]
     rf_out = table["v(rf_out)"]
     gate = table["v(xcore.gate)"]
-    switch_input = table["v(xcore.xatten.sw_in)"]
+    switch_input = table["v(xcore.xatten_sw_in)"]
     starts = slot_starts(PATTERN)
     ones = [start for start, bit in zip(starts, PATTERN) if bit]
 

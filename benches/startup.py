@@ -9,6 +9,7 @@ from outgap.spice import BIT_PERIOD, LEAD_IN, Corner, Pins, Run, simulate, trigg
 
 CARRIERS = [4.0e9, 4.3e9, 4.6e9]
 PULSES = 3
+BEFORE = 0.05e-9
 
 
 def bench():
@@ -35,8 +36,8 @@ def bench():
         # starts from the operating point, so it is left out
         delays = []
         for pulse in range(1, PULSES):
-            start = LEAD_IN + pulse * BIT_PERIOD - 0.2e-9
-            span = (t >= start) & (t < start + BIT_PERIOD)
+            start = LEAD_IN + pulse * BIT_PERIOD
+            span = (t >= start - BEFORE) & (t < start + BIT_PERIOD - BEFORE)
             delays.append(measure.startup_time(t[span], table["v(xcore.drive)"][span],
                                                table["v(xcore.run_b)"][span],
                                                table["v(xcore.run)"][span], half, 1 / carrier))

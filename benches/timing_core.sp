@@ -2,12 +2,6 @@
 * ============================================================================
 * timing_core.sp    Run, pre-roll, window and glitch timing
 * ============================================================================
-.include cells/edge_chain.spice
-.include cells/glitch.spice
-.include cells/ring.spice
-.include cells/buffer.spice
-.include cells/attenuator.spice
-.include cells/bias.spice
 .include cells/outgap.spice
 .include benches/conditions.spice
 

@@ -2,12 +2,6 @@
 * ============================================================================
 * timing_standby.sp    Standby, wake-up and enable timing of the core
 * ============================================================================
-.include cells/edge_chain.spice
-.include cells/glitch.spice
-.include cells/ring.spice
-.include cells/buffer.spice
-.include cells/attenuator.spice
-.include cells/bias.spice
 .include cells/outgap.spice
 .include benches/conditions.spice
 

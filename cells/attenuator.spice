@@ -10,7 +10,6 @@
 * The bottom plate (minus) faces drive, so its substrate load sits on the
 * buffer output and not on sw_in.
 Xblock      sw_in  drive  cap_cmim   w=25.8u l=25.8u          $ 1.0 pF with perimeter
-Xbottom     drive  vss    cparasitic c=8f                     $ Metal5 plate to substrate, estimate
 
 * ----------------------------------------------------------------------------
 * Output switch
@@ -21,10 +20,5 @@ Xswitch     sw_in  gate   rf_out vss  sg13_lv_nmos w=32u l=0.13u ng=16   $ 30 oh
 * Input clamp
 * ----------------------------------------------------------------------------
 Xclamp      sw_in  gate_b vss    vss  sg13_lv_nmos w=30u l=0.13u ng=15   $ 100 ps time constant with the buffer at tt
-
-* ----------------------------------------------------------------------------
-* Wire estimate
-* ----------------------------------------------------------------------------
-Xwsw        sw_in  vss    cparasitic c=4f                     $ top plate to switch and clamp
 
 .ends attenuator

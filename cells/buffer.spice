@@ -11,13 +11,11 @@
 * first edge, which is a carrier rise.
 Xip   mid     carrier   vdd   vdd  sg13_lv_pmos w=12u   l=0.13u ng=6    $ 24 fF on carrier with Xin
 Xin   mid     carrier   vss   vss  sg13_lv_nmos w=12u   l=0.13u ng=6    $ fast fall into the output PMOS
-Xwm   mid     vss       cparasitic c=2f                                   $ short hop to the output stage
 
 * ----------------------------------------------------------------------------
 * Output stage
 * ----------------------------------------------------------------------------
 Xup   drive   mid       vdd   vdd  sg13_lv_pmos w=32u   l=0.13u ng=16   $ 66 ohm in triode at tt
 Xdn   drive   mid       vss   vss  sg13_lv_nmos w=12u   l=0.13u ng=6    $ 61 ohm in triode at tt, holds vss
-Xwo   drive   vss       cparasitic c=4f                                   $ stage to the DC block
 
 .ends buffer

@@ -16,7 +16,6 @@ Xa2p  active    enable_b  vdd   vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=4    $ wa
 Xa3p  active    run_b     vdd   vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=4    $ holds active through a window
 Xa2n  active    enable_b  a1    vss  sg13_lv_nmos  w=24u   l=0.13u  ng=6    $ series pair, quick fall after the window
 Xa3n  a1        run_b     vss   vss  sg13_lv_nmos  w=24u   l=0.13u  ng=6    $ same as the upper device
-Xwe1  enable_b  vss       cparasitic c=1f
 
 * ----------------------------------------------------------------------------
 * Trigger-side stop
@@ -25,10 +24,8 @@ Xwe1  enable_b  vss       cparasitic c=1f
 * the trigger completes.
 Xh1p  late_b    fire_b    vdd   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4    $ fast release on fire_b fall
 Xh1n  late_b    fire_b    vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2    $ sets the hold with the next stage
-Xh2p  hold_a    late_b    vdd   vdd  sg13_lv_pmos  w=64u   l=0.13u  ng=16   $ 200 fF of go pull-down gates
-Xh2n  hold_a    late_b    vss   vss  sg13_lv_nmos  w=24u   l=0.13u  ng=6    $ releases before the next trigger rise
-Xwh1  late_b    vss       cparasitic c=1f
-Xwh2  hold_a    vss       cparasitic c=2f
+Xh2p  hold_a    late_b    vdd   vdd  sg13_lv_pmos  w=36u   l=0.13u  ng=9    $ 130 fF of go pull-down gates
+Xh2n  hold_a    late_b    vss   vss  sg13_lv_nmos  w=12u   l=0.13u  ng=3    $ releases before the next trigger rise
 
 * ----------------------------------------------------------------------------
 * Window-end stop
@@ -41,9 +38,6 @@ Xl1p  line_b    line      vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ li
 Xl1n  line_b    line      vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1    $ trips early on the slow line rise
 Xl2p  line_d    line_b    vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=2    $ drives the end gate
 Xl2n  line_d    line_b    vss   vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2    $ half of the PMOS
-Xwf1  fire_bb   vss       cparasitic c=1f
-Xwl1  line_b    vss       cparasitic c=1f
-Xwl2  line_d    vss       cparasitic c=1f
 
 Xe1p  end_b     line_d    vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=2    $ one pull-up for each input
 Xe2p  end_b     gate_b    vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=2    $ as above
@@ -53,56 +47,49 @@ Xe2n  e1        line_d    e2    vss  sg13_lv_nmos  w=16u   l=0.13u  ng=4    $ th
 Xe3n  e2        fire_bb   vss   vss  sg13_lv_nmos  w=16u   l=0.13u  ng=4    $ three-stack
 Xm1p  end       end_b     vdd   vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=4    $ taper into the hold_b gate
 Xm1n  end       end_b     vss   vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2    $ half of the PMOS
-Xm2p  end_d     end       vdd   vdd  sg13_lv_pmos  w=36u   l=0.13u  ng=12   $ taper into the hold_b gate
-Xm2n  end_d     end       vss   vss  sg13_lv_nmos  w=18u   l=0.13u  ng=6    $ half of the PMOS
-Xweb  end_b     vss       cparasitic c=2f
-Xwen  end       vss       cparasitic c=1f
-Xwed  end_d     vss       cparasitic c=2f
+Xm2p  end_d     end       vdd   vdd  sg13_lv_pmos  w=21u   l=0.13u  ng=7    $ taper into the hold_b gate
+Xm2n  end_d     end       vss   vss  sg13_lv_nmos  w=9u    l=0.13u  ng=3    $ half of the PMOS
 
-Xj1p  hold_b    end_d     vdd   vdd  sg13_lv_pmos  w=80u   l=0.13u  ng=20   $ 0.9 pF of go gates
-Xj2p  hold_b    active    vdd   vdd  sg13_lv_pmos  w=100u  l=0.13u  ng=25   $ hold_b up within 200 ps of active falling
-Xj1n  hold_b    end_d     j1    vss  sg13_lv_nmos  w=100u  l=0.13u  ng=25   $ release before the next trigger, ss
-Xj2n  j1        active    vss   vss  sg13_lv_nmos  w=100u  l=0.13u  ng=25   $ same as the upper device
-Xwhb  hold_b    vss       cparasitic c=2f
+Xj1p  hold_b    end_d     vdd   vdd  sg13_lv_pmos  w=56u   l=0.13u  ng=14   $ 0.6 pF of go gates
+Xj2p  hold_b    active    vdd   vdd  sg13_lv_pmos  w=56u   l=0.13u  ng=14   $ hold_b up within 200 ps of active falling
+Xj1n  hold_b    end_d     j1    vss  sg13_lv_nmos  w=56u   l=0.13u  ng=14   $ release before the next trigger, ss
+Xj2n  j1        active    vss   vss  sg13_lv_nmos  w=56u   l=0.13u  ng=14   $ same as the upper device
 
 * ----------------------------------------------------------------------------
 * Run gate
 * ----------------------------------------------------------------------------
 * go = not(trigger and hold_a, or hold_b). Between fire_b rising and hold_a
 * rising, with trigger high, neither network conducts and go keeps its level
-* on its own 0.7 pF for about 120 ps. The trigger pin drives the pull-up
+* on its own 0.5 pF for about 120 ps. The trigger pin drives the pull-up
 * directly, so trigger-to-run_b is two stages.
-Xg1p  g1        hold_b    vdd   vdd  sg13_lv_pmos  w=640u  l=0.15u  ng=200 $ 0.15 um gate, 0.4 uA less standby leakage
-Xg2p  go        trigger   g1    vdd  sg13_lv_pmos  w=540u  l=0.13u  ng=180 $ last arrival next to the output
+Xg1p  g1        hold_b    vdd   vdd  sg13_lv_pmos  w=352u  l=0.15u  ng=110 $ 0.15 um gate, 0.4 uA less standby leakage
+Xg2p  go        trigger   g1    vdd  sg13_lv_pmos  w=297u  l=0.13u  ng=99  $ last arrival next to the output
 Xg3p  go        fire_b    g1    vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4    $ holds go through a trigger rise
-Xg1n  go        trigger   g2    vss  sg13_lv_nmos  w=180u  l=0.13u  ng=60   $ run_b rise within 40 ps
-Xg2n  g2        hold_a    vss   vss  sg13_lv_nmos  w=180u  l=0.13u  ng=60   $ same as the upper device
-Xg3n  go        hold_b    vss   vss  sg13_lv_nmos  w=140u  l=0.13u  ng=60   $ window-end stop
-Xwgo  go        vss       cparasitic c=4f
+Xg1n  go        trigger   g2    vss  sg13_lv_nmos  w=99u   l=0.13u  ng=33   $ run_b rise within 40 ps
+Xg2n  g2        hold_a    vss   vss  sg13_lv_nmos  w=99u   l=0.13u  ng=33   $ same as the upper device
+Xg3n  go        hold_b    vss   vss  sg13_lv_nmos  w=80u   l=0.13u  ng=40   $ window-end stop
 
 * ----------------------------------------------------------------------------
 * run_b driver
 * ----------------------------------------------------------------------------
-Xb1p  run_b     go        vdd   vdd  sg13_lv_pmos  w=460u  l=0.13u  ng=130 $ 40 ps rise into the ring switch, ss
-Xb1n  run_b     go        vss   vss  sg13_lv_nmos  w=260u  l=0.13u  ng=130 $ 40 ps fall into the ring switch, ss
+Xb1p  run_b     go        vdd   vdd  sg13_lv_pmos  w=210u  l=0.13u  ng=60  $ 40 ps rise into the ring switch, ss
+Xb1n  run_b     go        vss   vss  sg13_lv_nmos  w=104u  l=0.13u  ng=52  $ 40 ps fall into the ring switch, ss
 
 * ----------------------------------------------------------------------------
 * run driver
 * ----------------------------------------------------------------------------
 * A small copy of the run gate and two inverters match run to run_b within
 * 10 ps at every corner.
-Xk1p  k1        hold_b    vdd   vdd  sg13_lv_pmos  w=72u   l=0.15u  ng=24   $ as the run gate
-Xk2p  go_run    trigger   k1    vdd  sg13_lv_pmos  w=60u   l=0.13u  ng=20   $ as the run gate
+Xk1p  k1        hold_b    vdd   vdd  sg13_lv_pmos  w=144u  l=0.15u  ng=48   $ as the run gate
+Xk2p  go_run    trigger   k1    vdd  sg13_lv_pmos  w=120u  l=0.13u  ng=40   $ as the run gate
 Xk3p  go_run    fire_b    k1    vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ as the run gate
-Xk1n  go_run    trigger   k2    vss  sg13_lv_nmos  w=16u   l=0.13u  ng=2    $ sets the run fall against run_b
-Xk2n  k2        hold_a    vss   vss  sg13_lv_nmos  w=16u   l=0.13u  ng=2    $ same as the upper device
-Xk3n  go_run    hold_b    vss   vss  sg13_lv_nmos  w=16u   l=0.13u  ng=2    $ window-end stop
+Xk1n  go_run    trigger   k2    vss  sg13_lv_nmos  w=32u   l=0.13u  ng=4    $ sets the run fall against run_b
+Xk2n  k2        hold_a    vss   vss  sg13_lv_nmos  w=32u   l=0.13u  ng=4    $ same as the upper device
+Xk3n  go_run    hold_b    vss   vss  sg13_lv_nmos  w=32u   l=0.13u  ng=4    $ window-end stop
 Xc1p  run_i     go_run    vdd   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4    $ delay matched to the run_b driver
 Xc1n  run_i     go_run    vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2    $ half of the PMOS
 Xc2p  run       run_i     vdd   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=8    $ 20 ps edges on the wire
 Xc2n  run       run_i     vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4    $ half of the PMOS
-Xwgr  go_run    vss       cparasitic c=2f
-Xwri  run_i     vss       cparasitic c=2f
 
 * ----------------------------------------------------------------------------
 * Fire input
@@ -117,9 +104,6 @@ Xn1n  fire_a    trig_b    n1    vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1    $ se
 Xn2n  n1        active    vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1    $ same as the upper device
 Xd1p  fire_c    fire_a    vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ drives the pre-roll stage
 Xd1n  fire_c    fire_a    vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1    $ half of the PMOS
-Xwt1  trig_b    vss       cparasitic c=1f
-Xwn1  fire_a    vss       cparasitic c=1f
-Xwd1  fire_c    vss       cparasitic c=1f
 
 * ----------------------------------------------------------------------------
 * Pre-roll delay
@@ -131,7 +115,6 @@ Xwd1  fire_c    vss       cparasitic c=1f
 Xrp   fire_r    fire_c    vdd   vdd  sg13_lv_pmos  w=4u    l=0.5u   ng=1    $ fire_b rise, matched to the fall
 Xrn   fire_r    fire_c    vss   vss  sg13_lv_nmos  w=1u    l=0.5u   ng=1    $ fire_b fall, sets the pre-roll
 Xrc   fire_r    vss       cap_cmim   w=2u    l=2u                           $ 6 fF, 300 ps pre-roll at ff_hot
-Xwrc  fire_r    vss       cparasitic c=2f
 
 * ----------------------------------------------------------------------------
 * fire_b driver
@@ -140,6 +123,5 @@ Xd3p  fire_s    fire_r    vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2    $ sq
 Xd3n  fire_s    fire_r    vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1    $ half of the PMOS
 Xd4p  fire_b    fire_s    vdd   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=8    $ 70 fF of glitch and stop gates
 Xd4n  fire_b    fire_s    vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4    $ half of the PMOS
-Xwd3  fire_s    vss       cparasitic c=1f
 
 .ends edge_chain

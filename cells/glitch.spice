@@ -10,7 +10,6 @@
 Xp1s  p1        bias_p       vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2    $ starve, wide for a short fixed delay
 Xp1   s1        fire_b       p1    vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2    $ same as the starve
 Xn1   s1        fire_b       vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1    $ fast return of s1
-Xws1  s1        vss          cparasitic c=2f
 
 * ----------------------------------------------------------------------------
 * Delay line, tuned middle stage
@@ -20,12 +19,10 @@ Xws1  s1        vss          cparasitic c=2f
 * glitch floor that the ff_hot long glitch needs.
 Xp2s  p2        bias_p       vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2    $ sized for t_return with the range cap
 Xp2   s2        s1           p2    vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2    $ same as the starve
-Xn2   s2        s1           n2    vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1    $ switch, wider than the starve
-Xn2s  n2        glitch_tune  vss   vss  sg13_lv_nmos  w=0.7u  l=0.13u  ng=1    $ 410 ps short glitch at ss, vdd
+Xn2   s2        s1           n2    vss  sg13_lv_nmos  w=1.2u  l=0.13u  ng=1    $ switch, wider than the starve
+Xn2s  n2        glitch_tune  vss   vss  sg13_lv_nmos  w=0.9u  l=0.13u  ng=1    $ 440 ps short glitch at ss, vdd, drawn
 Xcr   s2        r2           cap_cmim   w=4.2u  l=4.2u                         $ 26 fF sets the long range
 Xnr   r2        range        vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1    $ range switch, 1 kohm is fast enough
-Xws2  s2        vss          cparasitic c=3f
-Xwr2  r2        vss          cparasitic c=2f
 
 * In standby bias_p sits at vdd and cuts every PMOS starve, so this follower
 * holds s2 near vdd minus a threshold. In operation its gate is at the low
@@ -64,14 +61,11 @@ Xw1p  w1        fire_b       vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4    $
 Xw2p  window    line         w1    vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4    $ series pair
 Xw1n  window    fire_b       vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2    $ fast window close
 Xw2n  window    line         vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2    $ fast window close
-Xwwi  window    vss          cparasitic c=2f
 
 Xg1p  sense_b   gate         vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ strong pull-up delays the release
 Xg1n  sense_b   gate         vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1    $ weak side of the skewed inverter
 Xg2p  sense     sense_b      vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2    $ squares the sense edge
 Xg2n  sense     sense_b      vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1    $ half of the PMOS
-Xwsb  sense_b   vss          cparasitic c=1f
-Xwse  sense     vss          cparasitic c=1f
 
 Xc1p  gate_b    window       vdd   vdd  sg13_lv_pmos  w=48u   l=0.13u  ng=12   $ clamp on within 40 ps of the window close
 Xc2p  gate_b    sense        vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ follows gate down

@@ -2,6 +2,13 @@
 * outgap.spice    OUTGAP pulser core
 * ============================================================================
 
+.include edge_chain.spice
+.include glitch.spice
+.include ring.spice
+.include buffer.spice
+.include attenuator.spice
+.include bias.spice
+
 .subckt outgap trigger enable range ring_tune glitch_tune rf_out vdd vss
 
 * ----------------------------------------------------------------------------
@@ -24,25 +31,5 @@ Xdecap1     vdd vss  cap_cmim   w=57.7u l=57.7u
 Xdecap2     vdd vss  cap_cmim   w=57.7u l=57.7u
 Xdecap3     vdd vss  cap_cmim   w=57.7u l=57.7u
 Xdecap4     vdd vss  cap_cmim   w=57.7u l=57.7u
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-Xw_trigger  trigger      vss  cparasitic c=4f
-Xw_enable   enable       vss  cparasitic c=4f
-Xw_range    range        vss  cparasitic c=4f
-Xw_rtune    ring_tune    vss  cparasitic c=4f
-Xw_gtune    glitch_tune  vss  cparasitic c=4f
-Xw_active   active       vss  cparasitic c=4f
-Xw_run      run          vss  cparasitic c=6f
-Xw_run_b    run_b        vss  cparasitic c=6f
-Xw_fire_b   fire_b       vss  cparasitic c=4f
-Xw_line     line         vss  cparasitic c=3f
-Xw_carrier  carrier      vss  cparasitic c=2f
-Xw_drive    drive        vss  cparasitic c=4f
-Xw_gate     gate         vss  cparasitic c=4f
-Xw_gate_b   gate_b       vss  cparasitic c=3f
-Xw_bias_p   bias_p       vss  cparasitic c=5f
-Xw_rf_out   rf_out       vss  cparasitic c=8f
 
 .ends outgap

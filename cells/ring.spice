@@ -37,7 +37,7 @@ Xns2  ns2     ring_tune vss   vss  sg13_lv_nmos w=84u   l=0.13u ng=42   $ as sta
 * The switch sits between the starve and the inverter, so pq3 stays at vdd
 * while stopped and recharges pw3 at once when run_b falls.
 Xps3  pq3     bias_p    vdd   vdd  sg13_lv_pmos w=1536u l=0.13u ng=512  $ as stage 1
-Xpw3  pw3     run_b     pq3   vdd  sg13_lv_pmos w=432u  l=0.13u ng=144  $ run switch, about 0.6 pF on run_b
+Xpw3  pw3     run_b     pq3   vdd  sg13_lv_pmos w=216u  l=0.13u ng=72   $ run switch, about 0.3 pF on run_b
 Xpi3  carrier n2        pw3   vdd  sg13_lv_pmos w=60u   l=0.13u ng=30   $ as stage 1
 Xni3  carrier n2        ns3   vss  sg13_lv_nmos w=26u   l=0.13u ng=13   $ as stage 1
 Xns3  ns3     ring_tune vss   vss  sg13_lv_nmos w=84u   l=0.13u ng=42   $ as stage 1
@@ -49,19 +49,5 @@ Xns3  ns3     ring_tune vss   vss  sg13_lv_nmos w=84u   l=0.13u ng=42   $ as sta
 * Xpi3. The reset is sized to take that charge and keep carrier under the
 * next stage's threshold, so the ring settles within 0.3 ns.
 Xrn3  carrier run_b     vss   vss  sg13_lv_nmos w=6u    l=0.13u ng=3    $ absorbs pw3, under 1 ps on the first edge
-
-* ----------------------------------------------------------------------------
-* Wire estimates
-* ----------------------------------------------------------------------------
-Xwc   carrier vss       cparasitic c=3f                                   $ stage pitch and buffer tap
-Xwn1  n1      vss       cparasitic c=3f                                   $ stage pitch
-Xwn2  n2      vss       cparasitic c=3f                                   $ stage pitch
-Xwq1  pq1     vss       cparasitic c=2f                                   $ starve to inverter
-Xwq2  pq2     vss       cparasitic c=2f                                   $ starve to inverter
-Xwq3  pq3     vss       cparasitic c=2f                                   $ starve to switch
-Xww3  pw3     vss       cparasitic c=2f                                   $ switch to inverter
-Xws1  ns1     vss       cparasitic c=2f                                   $ inverter to starve
-Xws2  ns2     vss       cparasitic c=2f                                   $ inverter to starve
-Xws3  ns3     vss       cparasitic c=2f                                   $ inverter to starve
 
 .ends ring

@@ -117,8 +117,8 @@ p1   pmos  4u    0.13u  2   s1       fire_b       p1   vdd
 n1   nmos  1u    0.13u  1   s1       fire_b       vss  vss
 p2s  pmos  4u    0.13u  2   p2       bias_p       vdd  vdd
 p2   pmos  4u    0.13u  2   s2       s1           p2   vdd
-n2   nmos  1u    0.13u  1   s2       s1           n2   vss
-n2s  nmos  0.7u  0.13u  1   n2       glitch_tune  vss  vss
+n2   nmos  1.2u  0.13u  1   s2       s1           n2   vss
+n2s  nmos  0.9u  0.13u  1   n2       glitch_tune  vss  vss
 cr   cmim  4.2u  4.2u   -   s2       r2
 nr   nmos  1u    0.13u  1   r2       range        vss  vss
 hs2  nmos  0.3u  0.13u  1   vdd      bias_p       s2   vss

@@ -88,7 +88,6 @@ def deck(corner, run, outfile):
     return f"""* outgap core run {run.name} at {corner.name}
 .include {corner.header}
 .include {corner.netlist}
-.include {ROOT / 'cells' / 'outgap.spice'}
 .include {ROOT / 'benches' / 'conditions.spice'}
 .param range_level={vdd if pins.long_range else 0.0}
 .param ring_tune_level={pins.ring_tune:.5f}
