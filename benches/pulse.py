@@ -5,7 +5,8 @@ import sys
 
 from outgap import measure, trim
 from outgap.report import figure, main
-from outgap.spice import BIT_PERIOD, Corner, Run, simulate, slot_starts, trigger_pwl
+from outgap.spice import (BIT_PERIOD, Corner, Run, simulate, slot_starts, switch_input_probe,
+                          trigger_pwl)
 
 PATTERN = [1, 0, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1]
 CARRIER = 4.3e9
@@ -21,15 +22,16 @@ def bench():
     figure("ring_tune_v", pins.ring_tune)
     figure("glitch_tune_v", pins.glitch_tune)
 
+    probe = switch_input_probe(corner)
     run = Run("pattern", pins,
               trigger_pwl(PATTERN, corner.vdd), 1e-9 + len(PATTERN) * BIT_PERIOD + 0.5e-9,
               ["v(rf_out)", "v(xcore.gate)", "v(xcore.run)", "v(xcore.carrier)",
-               "v(xcore.xatten_sw_in)", "i(vring)"])
+               probe, "i(vring)"])
     table = simulate(corner, run)
     t = table["time"]
     rf_out = table["v(rf_out)"]
     gate = table["v(xcore.gate)"]
-    switch_input = table["v(xcore.xatten_sw_in)"]
+    switch_input = table[probe]
     starts = slot_starts(PATTERN)
     ones = [start for start, bit in zip(starts, PATTERN) if bit]
 

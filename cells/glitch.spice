@@ -19,9 +19,9 @@ Xn1   s1        fire_b       vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1    $
 * glitch floor that the ff_hot long glitch needs.
 Xp2s  p2        bias_p       vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2    $ sized for t_return with the range cap
 Xp2   s2        s1           p2    vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2    $ same as the starve
-Xn2   s2        s1           n2    vss  sg13_lv_nmos  w=1.2u  l=0.13u  ng=1    $ switch, wider than the starve
-Xn2s  n2        glitch_tune  vss   vss  sg13_lv_nmos  w=0.9u  l=0.13u  ng=1    $ 440 ps short glitch at ss, vdd, drawn
-Xcr   s2        r2           cap_cmim   w=4.2u  l=4.2u                         $ 26 fF sets the long range
+Xn2   s2        s1           n2    vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1    $ switch, wider than the starve
+Xn2s  n2        glitch_tune  vss   vss  sg13_lv_nmos  w=1.4u  l=0.13u  ng=1    $ short glitch under 450 ps at ss, drawn
+Xcr   s2        r2           cap_cmim   w=5u    l=5u                           $ about 40 fF sets the long range
 Xnr   r2        range        vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1    $ range switch, 1 kohm is fast enough
 
 * In standby bias_p sits at vdd and cuts every PMOS starve, so this follower
@@ -42,12 +42,12 @@ Xn3   line      s2           vss   vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1    $
 * The series devices set gate edges of about 150 ps (tt) so the switch opens
 * smoothly. The PMOS slope device sits on bias_p, so the pull-up is off in
 * standby while fire_b holds gate low.
-Xq1s  q1        bias_p       vdd   vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=8    $ slope device, 150 ps rise into 50 fF
-Xq1   q2        fire_b       q1    vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=8    $ same as the slope device
-Xq2   gate      line         q2    vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=8    $ same as the slope device
+Xq1s  q1        bias_p       vdd   vdd  sg13_lv_pmos  w=24u   l=0.13u  ng=16   $ slope device, 150 ps rise into 50 fF
+Xq1   q2        fire_b       q1    vdd  sg13_lv_pmos  w=24u   l=0.13u  ng=16   $ same as the slope device
+Xq2   gate      line         q2    vdd  sg13_lv_pmos  w=24u   l=0.13u  ng=16   $ same as the slope device
 Xq3   gate      fire_b       q3    vss  sg13_lv_nmos  w=3u    l=0.13u  ng=2    $ closes gate on trigger rise
 Xq4   gate      line         q3    vss  sg13_lv_nmos  w=3u    l=0.13u  ng=2    $ closes gate at the end of the line delay
-Xq3s  q3        vdd          vss   vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2    $ slope device, 120 ps fall at tt
+Xq3s  q3        vdd          vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4    $ slope device, 120 ps fall at tt
 
 * ----------------------------------------------------------------------------
 * Clamp drive
@@ -62,14 +62,14 @@ Xw2p  window    line         w1    vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4    $
 Xw1n  window    fire_b       vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2    $ fast window close
 Xw2n  window    line         vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2    $ fast window close
 
-Xg1p  sense_b   gate         vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ strong pull-up delays the release
-Xg1n  sense_b   gate         vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1    $ weak side of the skewed inverter
-Xg2p  sense     sense_b      vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2    $ squares the sense edge
-Xg2n  sense     sense_b      vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1    $ half of the PMOS
+Xg1p  sense_b   gate         vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ trips near 0.6 V, well over the switch threshold
+Xg1n  sense_b   gate         vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1    $ as the PMOS
+Xg2p  sense     sense_b      vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4    $ squares the sense edge
+Xg2n  sense     sense_b      vss   vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2    $ half of the PMOS
 
 Xc1p  gate_b    window       vdd   vdd  sg13_lv_pmos  w=48u   l=0.13u  ng=12   $ clamp on within 40 ps of the window close
 Xc2p  gate_b    sense        vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ follows gate down
-Xc1n  gate_b    window       cb    vss  sg13_lv_nmos  w=10u   l=0.13u  ng=2    $ series pair, releases the clamp after sense
-Xc2n  cb        sense        vss   vss  sg13_lv_nmos  w=10u   l=0.13u  ng=2    $ same as the upper device
+Xc1n  gate_b    window       cb    vss  sg13_lv_nmos  w=20u   l=0.13u  ng=4    $ series pair, releases the clamp soon after sense
+Xc2n  cb        sense        vss   vss  sg13_lv_nmos  w=20u   l=0.13u  ng=4    $ same as the upper device
 
 .ends glitch

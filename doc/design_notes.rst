@@ -62,7 +62,7 @@ testbench at each corner, schematic with estimated wire loads.
      - 3.07
      - 3.03
      - 3.28
-   * - ``run_b`` load (pF)
+   * - ``run_b`` load with the 432 um switch (pF)
      - 0.66
      - 0.62
      - 0.62
@@ -73,8 +73,9 @@ fall. Going from 72 um to 96 um took the ss_hot top from 4.75 to 4.34 GHz,
 and the inverters were set at 60 um and 26 um (2.3 to 1), which gave the
 best top for the least current. The PMOS starves are 1536 um. At 1152 um
 the ss_hot top drops to 4.97 GHz and the first edge rises from 50 to
-51 ps. The switch sits between the starve and the inverter and is 432 um.
-At 576 um it added 2.6 ps to the first edge for 0.5% more top.
+51 ps. The switch sits between the starve and the inverter. It was first
+432 um, and was halved to 216 um to save energy in its driver (section 4),
+which took the ss_hot top from 5.00 to 4.91 GHz.
 
 The floor is 0.525 V. At ss_cold the ring runs at 0.64 GHz there and its
 fourth edge comes 2.69 ns after ``run_b`` falls, later than a short burst
@@ -250,3 +251,119 @@ high time must be at least that delay. In the 900 ps long-range case at ss,
 window closes only about 200 ps before the next trigger and the DC block
 discharges slowly through the buffer's 12 um NMOS. The residual step stayed
 within 22 mV there.
+
+4 Energy
+========
+
+The energy bench at tt read 16.9 pJ against 15 pJ on the first schematic
+of revision 3. ``benches/energy_split.sp`` gives each block's supply its own
+source (all ones at 500 MHz, long range, glitch near 900 ps, ring at
+4.3 GHz). Its split, in pJ per pulse at tt with ring_tune at 0.674 V and
+glitch_tune at 0.795 V (schematic), is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Before
+     - After
+   * - Edge chain
+     - 5.97
+     - 3.69
+   * - Glitch
+     - 0.69
+     - 0.69
+   * - Ring
+     - 6.40
+     - 6.32
+   * - Buffer
+     - 3.82
+     - 3.87
+   * - Bias
+     - 0.12
+     - 0.12
+   * - Total
+     - 17.16
+     - 14.80
+
+The edge chain's share was the capacitance of ``go``, which the trigger's
+Miller coupling doubles, and of ``run_b``. The ring's switch was halved to
+216 um, which halved the ``run_b`` load to 0.33 pF, and the run_b driver
+(210 um and 104 um), the run gate and the hold drivers were scaled with it.
+Beyond about 0.55 of the old size the run gate's pull-up only added load.
+Halving the copy of the run gate that drives ``run`` made ``run`` 15 to
+26 ps late against ``run_b``, because fixed wire loads dominate such small
+devices, so its gate was doubled instead. Short-circuit current at the
+trigger's fall was checked and is not a main cost, and ``hold_b`` never
+switches with a 50% trigger, because the trigger side ends every window.
+
+5 Drawn core
+============
+
+5.1 Drawing
+-----------
+
+``layout/outgap.py`` places the kit's PCells from one device table a
+block, copied from the block's netlist, in row pairs with a channel of
+Metal3 tracks between them, one a net. The first drawing put each block in
+one row pair and joined the blocks with Metal4 spines the height of the
+core. Extracted, the ring's n1 carried 104 fF, n2 91 fF, ``carrier``
+176 fF and ``run_b`` 277 fF, against estimates of 2 to 6 fF. The ring is now
+drawn by its own function, with its three stages side by side, the
+inverters of all stages in one central row pair and each 1536 um starve
+folded into 16 parts over 8 row pairs. The buffer abuts the ring's centre
+rows and the attenuator abuts the buffer. The wiring of n1, n2 and
+``carrier`` is 9.0 to 9.5 fF and that of ``run_b`` 40.5 fF. The core is
+199 um by 202 um.
+
+The drawing failures met, each with its fix, were: capacitor plate taps
+read before the capacitors were placed (read when the tracks are drawn),
+two nets on one Metal3 lane (one lane a net), a route ending on a Metal4
+riser without a via, a decap overlapping a block's MIM, supply strap
+pieces left as islands around capacitors (buses at both ends, and a piece
+is kept only if it reaches a bus), two block straps of different nets at
+the same place, and the kit's rules M5.c1, TV1.d, M5.f, MIM.e, TM1.a,
+TM1.b, NW.b and NBL.a at strap ends, plates, wells and taps.
+
+5.2 Extraction
+--------------
+
+Magic lists every finger of a multi-finger transistor as a transistor of
+its own. The kit's model gives a lone finger about 45% more gate
+capacitance than the same finger inside a multi-finger device (20.8 fF
+against 30.4 fF for 13 fingers of 2 um at ss_hot, from an AC run), and a
+three-stage ring of 60 um and 26 um inverters ran at 9.2 GHz with its
+fingers joined and at 6.8 GHz with its fingers apart. The DC currents
+agree exactly. The whole core as Magic lists it ran at 4.33 GHz at ss_hot
+with ring_tune at vdd, against 5.42 GHz with its fingers joined, and a
+6 ns transient took 5.5 CPU-minutes instead of 19 s. The benches therefore
+run on Magic's extraction with the fingers of each transistor joined again
+into one device of ng fingers (``outgap/netlist.py``, run by
+``make extract``), which is the form that the schematic and the kit's
+model use, and which keeps every extracted capacitor. The finger-by-finger
+figure stays on the pending list.
+
+5.3 Glitch on the drawn core
+----------------------------
+
+The first extraction read the short glitch at ``glitch_tune`` = vdd at
+505 ps at ss_hot, and the long one at 672 ps, over 450 and 650 ps, because
+the drawn ``line``, ``gate`` and ``fire_b`` carry about 23 fF of wiring
+each. The tuned starve was widened from 0.7 to 0.85 um, which gave 447 and
+592 ps at ss_hot but only 923 ps for the long glitch at ff_hot at the
+0.65 V floor. With 0.9 um and the glitch floor at 0.62 V, still in strong
+inversion at ss_cold, the drawn core gives 440 and 582 ps at ss_cold,
+438 and 579 ps at ss_hot, and 776 and 1030 ps at ff_hot at the floor.
+
+6 Measurements
+==============
+
+Forty one-line breaks of ``outgap/measure.py`` were run against the unit
+tests (a min taken as a max, a scale or time step dropped, an edge or sign
+swapped, a count off by one, an error path removed, a threshold halved or
+doubled, a window moved). The first round caught 28 of 40. Tests were added
+for the missed ones (the spectrum's scale and error paths, the bandwidth's
+error paths, the start-up's held and floating levels, the opening step's
+averaging period, the gate stress's sign, the first effect of an edge pair
+and the skipped first edge of each burst), and the second round caught all
+40.

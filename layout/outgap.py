@@ -117,32 +117,32 @@ p1   pmos  4u    0.13u  2   s1       fire_b       p1   vdd
 n1   nmos  1u    0.13u  1   s1       fire_b       vss  vss
 p2s  pmos  4u    0.13u  2   p2       bias_p       vdd  vdd
 p2   pmos  4u    0.13u  2   s2       s1           p2   vdd
-n2   nmos  1.2u  0.13u  1   s2       s1           n2   vss
-n2s  nmos  0.9u  0.13u  1   n2       glitch_tune  vss  vss
-cr   cmim  4.2u  4.2u   -   s2       r2
+n2   nmos  2u    0.13u  1   s2       s1           n2   vss
+n2s  nmos  1.4u  0.13u  1   n2       glitch_tune  vss  vss
+cr   cmim  5u    5u     -   s2       r2
 nr   nmos  1u    0.13u  1   r2       range        vss  vss
 hs2  nmos  0.3u  0.13u  1   vdd      bias_p       s2   vss
 p3s  pmos  12u   0.13u  4   p3       bias_p       vdd  vdd
 p3   pmos  12u   0.13u  4   line     s2           p3   vdd
 n3   nmos  1.5u  0.13u  1   line     s2           vss  vss
-q1s  pmos  12u   0.13u  8   q1       bias_p       vdd  vdd
-q1   pmos  12u   0.13u  8   q2       fire_b       q1   vdd
-q2   pmos  12u   0.13u  8   gate     line         q2   vdd
+q1s  pmos  24u   0.13u  16  q1       bias_p       vdd  vdd
+q1   pmos  24u   0.13u  16  q2       fire_b       q1   vdd
+q2   pmos  24u   0.13u  16  gate     line         q2   vdd
 q3   nmos  3u    0.13u  2   gate     fire_b       q3   vss
 q4   nmos  3u    0.13u  2   gate     line         q3   vss
-q3s  nmos  4u    0.13u  2   q3       vdd          vss  vss
+q3s  nmos  8u    0.13u  4   q3       vdd          vss  vss
 w1p  pmos  8u    0.13u  4   w1       fire_b       vdd  vdd
 w2p  pmos  8u    0.13u  4   window   line         w1   vdd
 w1n  nmos  8u    0.13u  2   window   fire_b       vss  vss
 w2n  nmos  8u    0.13u  2   window   line         vss  vss
 g1p  pmos  2u    0.13u  1   sense_b  gate         vdd  vdd
-g1n  nmos  1u    0.13u  1   sense_b  gate         vss  vss
-g2p  pmos  4u    0.13u  2   sense    sense_b      vdd  vdd
-g2n  nmos  2u    0.13u  1   sense    sense_b      vss  vss
+g1n  nmos  2u    0.13u  1   sense_b  gate         vss  vss
+g2p  pmos  8u    0.13u  4   sense    sense_b      vdd  vdd
+g2n  nmos  4u    0.13u  2   sense    sense_b      vss  vss
 c1p  pmos  48u   0.13u  12  gate_b   window       vdd  vdd
 c2p  pmos  2u    0.13u  1   gate_b   sense        vdd  vdd
-c1n  nmos  10u   0.13u  2   gate_b   window       cb   vss
-c2n  nmos  10u   0.13u  2   cb       sense        vss  vss
+c1n  nmos  20u   0.13u  4   gate_b   window       cb   vss
+c2n  nmos  20u   0.13u  4   cb       sense        vss  vss
 """
 
 RING = """

@@ -63,6 +63,13 @@ class Run:
     step: float = 1e-12
 
 
+def switch_input_probe(corner):
+    """Probe of the switch's input, whose name is flattened in an extracted
+    netlist."""
+    text = corner.netlist.read_text(errors="replace")
+    return "v(xcore.xatten_sw_in)" if "xatten_sw_in" in text else "v(xcore.xatten.sw_in)"
+
+
 def trigger_pwl(bits, vdd, edge=100e-12, low=TRIGGER_LOW, period=BIT_PERIOD, lead=LEAD_IN):
     """PWL points of a trigger that falls once at the start of every one."""
     ramp = edge / 0.8

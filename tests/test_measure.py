@@ -233,6 +233,16 @@ def test_startup_settles_on_the_last_period():
     assert measure.startup_time(*startup_signals(settled_scale=2.0), 0.6, PERIOD) > 1.1e-9
 
 
+def test_settled_swing_takes_the_last_period_alone():
+    # a 1.0 V square wave whose last period before run falls is 0.8 V
+    t = timeline(2e-9)
+    end = 1.5e-9
+    drive = np.where(np.mod(t / PERIOD, 1.0) < 0.5, 1.0, 0.0)
+    drive = np.where(t >= end - PERIOD, 0.8 * drive, drive)
+    swing, middle = measure.settled_swing(t, drive, end, PERIOD)
+    assert swing == pytest.approx(0.8) and middle == pytest.approx(0.4)
+
+
 def test_startup_counts_from_run_b():
     t, drive, run_b, run = startup_signals()
     late = 1.2 - ramp_pulse(t, 0.52e-9, 2.0e-9, 30e-12)
