@@ -347,13 +347,51 @@ figure stays on the pending list.
 ----------------------------
 
 The first extraction read the short glitch at ``glitch_tune`` = vdd at
-505 ps at ss_hot, and the long one at 672 ps, over 450 and 650 ps, because
+505 ps at ss_hot and the long one at 672 ps, over 450 and 650 ps, because
 the drawn ``line``, ``gate`` and ``fire_b`` carry about 23 fF of wiring
-each. The tuned starve was widened from 0.7 to 0.85 um, which gave 447 and
-592 ps at ss_hot but only 923 ps for the long glitch at ff_hot at the
-0.65 V floor. With 0.9 um and the glitch floor at 0.62 V, still in strong
-inversion at ss_cold, the drawn core gives 440 and 582 ps at ss_cold,
-438 and 579 ps at ss_hot, and 776 and 1030 ps at ff_hot at the floor.
+each. Widening the tuned starve alone shortened the long glitch at the
+floor at ff_hot under 900 ps (923 ps with 0.85 um). The tuned starve is now
+1.4 um with a 2 um switch, the range capacitor 5 um square, and the glitch
+floor 0.60 V, where the delay line still gives its longest glitch at
+ss_cold (4.9 ns) inside the glitch bench's 8 ns window. The drawn core then
+gives 446 and 549 ps at ss_cold and 438 and 549 ps at ss_hot at vdd, and
+658 and 922 ps at ff_hot at the floor (``signoff sim`` of the glitch bench
+on the extracted core).
+
+5.4 Clamp release on the drawn core
+-----------------------------------
+
+On the extracted core the output swing at ss_hot read 82 to 86 mVpp for a
+one after a zero, against 195 mVpp for a one after a one. ``gate_b`` fell
+266 ps after ``gate`` rose and rose again 80 ps later, so the clamp held the
+switch's input for most of a 450 ps window. The sense inverter on ``gate``
+was skewed to trip near 1.1 V, which ``gate`` barely reaches at 1.14 V, and
+the sense path and the clamp NAND were slow into their drawn loads. The
+sense inverter now trips near 0.6 V, still well over the switch's
+threshold, its second stage and the NAND's pull-down are twice as wide, and
+``gate_b`` falls 183 ps after ``gate`` rises at ss_hot. The worst swing at
+ss_hot rose to 148 mVpp. A faster NOR for the window was tried as well, but
+its larger gate on ``line`` lengthened the shortest glitch over 450 ps, and
+it was dropped.
+
+5.5 Rearm on the drawn core
+---------------------------
+
+On the extracted core the pre-roll and latency at ss_hot reached about
+0.98 ns, so with ``glitch_tune`` at vdd the next trigger fell before
+``fire_b`` had risen, ``hold_b`` still held the ring, and the rearm delay
+read 177 to 183 ps against 150 ps. The pre-roll capacitor was cut from 2 um
+to 1.4 um square and the PMOS that charges it for the ``fire_b`` rise
+widened from 4 to 5 um. The rearm delay at ss_hot became 145 ps, and the
+residual step stayed under 14 mV at tt and ff_hot.
+
+5.6 Ring floor on the drawn core
+--------------------------------
+
+With its fingers joined the drawn ring runs faster than the schematic
+with its wire estimates (5.44 GHz at ss_hot at vdd), and at ff_hot the
+0.525 V floor gave 4.67 GHz, over the 4.0 GHz low rows. The ring floor was
+lowered to 0.475 V, which gives 3.79 to 3.86 GHz at ff_hot.
 
 6 Measurements
 ==============
@@ -365,5 +403,6 @@ doubled, a window moved). The first round caught 28 of 40. Tests were added
 for the missed ones (the spectrum's scale and error paths, the bandwidth's
 error paths, the start-up's held and floating levels, the opening step's
 averaging period, the gate stress's sign, the first effect of an edge pair
-and the skipped first edge of each burst), and the second round caught all
-40.
+and the skipped first edge of each burst). The last round, run after the
+settled swing was taken over one carrier period and with one more test for
+it, caught all 40.

@@ -102,9 +102,9 @@ n1n  nmos  2u    0.13u  1    fire_a    trig_b    n1   vss
 n2n  nmos  2u    0.13u  1    n1        active    vss  vss
 d1p  pmos  2u    0.13u  1    fire_c    fire_a    vdd  vdd
 d1n  nmos  1u    0.13u  1    fire_c    fire_a    vss  vss
-rp   pmos  5u    0.5u   1    fire_r    fire_c    vdd  vdd
-rn   nmos  1u    0.5u   1    fire_r    fire_c    vss  vss
-rc   cmim  1.4u  1.4u   -    fire_r    vss
+rp   pmos  7u    0.5u   1    fire_r    fire_c    vdd  vdd
+rn   nmos  0.9u  0.5u   1    fire_r    fire_c    vss  vss
+rc   cmim  1.7u  1.7u   -    fire_r    vss
 d3p  pmos  4u    0.13u  2    fire_s    fire_r    vdd  vdd
 d3n  nmos  2u    0.13u  1    fire_s    fire_r    vss  vss
 d4p  pmos  16u   0.13u  8    fire_b    fire_s    vdd  vdd
