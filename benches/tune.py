@@ -3,8 +3,6 @@
 # ============================================================================
 import sys
 
-import numpy as np
-
 from outgap import measure, trim
 from outgap.report import figure, main
 from outgap.spice import Corner, Pins, Run, simulate, trigger_pwl
@@ -12,7 +10,7 @@ from outgap.waveform import MeasurementError
 
 TRIGGER_LOW = 3e-9
 STOP = 5.4e-9
-LOW_STEP = 0.05
+LOW_STEPS = 7
 
 
 def peak(corner, ring_tune, long_range):
@@ -27,24 +25,33 @@ def peak(corner, ring_tune, long_range):
     return found
 
 
+def low_peak(corner, long_range, high):
+    """(ring tune, peak) at the lowest valid ring tune: the floor, or else
+    found by halving between an invalid setting and a valid one."""
+    name = "long" if long_range else "short"
+    invalid, valid = trim.ring_floor(), (corner.vdd, high)
+    for step in range(LOW_STEPS):
+        volts = invalid if step == 0 else 0.5 * (invalid + valid[0])
+        try:
+            found = peak(corner, volts, long_range)
+        except MeasurementError as error:
+            print(f"{name} range at {volts:.3f} V: {error}", file=sys.stderr)
+            invalid = volts
+            continue
+        valid = (volts, found)
+        if step == 0:
+            break
+    return valid
+
+
 def bench():
     corner = Corner.from_environment()
-    floor = trim.ring_floor()
     for name, long_range in (("short", False), ("long", True)):
-        figure(f"peak_{name}_high_ghz", 1e-9 * peak(corner, corner.vdd, long_range))
-
-        # Lowest valid ring tune, stepping up from the floor
-        for ring_tune in np.arange(floor, corner.vdd, LOW_STEP):
-            try:
-                low = peak(corner, ring_tune, long_range)
-            except MeasurementError as error:
-                print(f"{name} range at {ring_tune:.3f} V: {error}", file=sys.stderr)
-                continue
-            figure(f"{name}_low_tune_v", ring_tune)
-            figure(f"peak_{name}_low_ghz", 1e-9 * low)
-            break
-        else:
-            print(f"no value: {name} range has no valid carrier below vdd", file=sys.stderr)
+        high = peak(corner, corner.vdd, long_range)
+        figure(f"peak_{name}_high_ghz", 1e-9 * high)
+        volts, low = low_peak(corner, long_range, high)
+        figure(f"{name}_low_tune_v", volts)
+        figure(f"peak_{name}_low_ghz", 1e-9 * low)
 
 
 if __name__ == "__main__":
