@@ -7,8 +7,6 @@
 * ----------------------------------------------------------------------------
 * Input inverter
 * ----------------------------------------------------------------------------
-* Equal widths skew the trip point low, so mid falls early on the ring's
-* first edge, which is a carrier rise.
 Xip   mid     carrier   vdd   vdd  sg13_lv_pmos w=16u   l=0.13u ng=8    $ trip near mid-supply, even drive duty
 Xin   mid     carrier   vss   vss  sg13_lv_nmos w=8u    l=0.13u ng=4    $ half of the PMOS, 24 fF on carrier in all
 
