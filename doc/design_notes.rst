@@ -391,7 +391,18 @@ residual step stayed under 14 mV at tt and ff_hot.
 With its fingers joined the drawn ring runs faster than the schematic
 with its wire estimates (5.44 GHz at ss_hot at vdd), and at ff_hot the
 0.525 V floor gave 4.67 GHz, over the 4.0 GHz low rows. The ring floor was
-lowered to 0.475 V, which gives 3.79 to 3.86 GHz at ff_hot.
+lowered to 0.475 V, which gives about 3.6 GHz at ff_hot. The tune bench
+then found no valid peak under 4.0 GHz there. Between 3.6 and 4.1 GHz the
+largest line at ``rf_out`` was the carrier's second harmonic (7.4 GHz at
+the floor), which the port's high-pass passes while it takes the
+fundamental near its 3.6 GHz corner, and which the buffer made strong by
+giving ``drive`` an uneven duty cycle: its input inverter had equal widths,
+so its trip point sat low. The tune bench's step of 50 mV also jumped from
+the invalid floor straight to 4.66 GHz. The input inverter is now 16 um and
+8 um, with its trip point near mid-supply, and the tune bench finds the
+lowest valid ring tune by halving. The drawn core then gives a valid
+3.72 to 3.75 GHz at the floor at ff_hot, and start-up at ss_hot rose from
+108 to 135 ps.
 
 6 Measurements
 ==============
