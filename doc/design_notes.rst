@@ -137,8 +137,9 @@ and was dropped with revision 3.
 fanout-of-four inverter takes 77 ps. A six-stage taper from a small input
 gave 238 ps, so the trigger pin drives the run gate directly:
 ``go = not(trigger and hold_a or hold_b)``, with 540 um of PMOS on the pin,
-then one 460 um and 260 um inverter into the ring's switch. The pin carries
-about 0.6 pF, 30 ps behind a 50 ohm driver. A small copy of the run gate and
+then one inverter into the ring's switch (460 um and 260 um at first, cut
+to 210 um and 104 um in section 4). The pin carried about 0.6 pF, 30 ps
+behind a 50 ohm driver, before that cut. A small copy of the run gate and
 two inverters give ``run`` within 10 ps of ``run_b``.
 
 The first stop logic released through five slow stages, and the rearm delay
@@ -404,6 +405,33 @@ lowest valid ring tune by halving. The drawn core then gives a valid
 3.72 to 3.75 GHz at the floor at ff_hot, and start-up at ss_hot rose from
 108 to 135 ps.
 
+5.7 Residual step
+-----------------
+
+The residual step is the mean of the switch's input over the first carrier
+period after ``gate`` rises through 0.45 V. With the buffer's input trip
+point at mid-supply the carrier at ``rf_out`` grew (346 mVpp at tt against
+285 mVpp), and the step read 41, 34, 31 and -33 mV at tt, ss_cold, ss_hot
+and ff_hot on the drawn core, against 30 mV. The clamp is still letting go
+during that period (``gate_b`` falls about 180 ps after ``gate`` rises at
+ss_hot), so the switch's input grows from a clamped level to its full swing
+within the period, and the mean of a growing carrier depends on its phase
+at the opening, which changes sign from corner to corner. The attempts so
+far, each on the drawn core with ``benches/timing_core.sp`` for the
+schematic check, are listed below.
+
+#. Pre-roll capacitor 2 um square, buffer input 12 um and 12 um: 8 to
+   15 mV at every corner, but the ring floor at ff_hot gave no valid peak
+   under 4.0 GHz (section 5.6).
+#. Pre-roll capacitor 1.7 um square with a 1.3 um discharge device (a
+   pre-roll about 15% shorter): 24.5 mV at ss_hot with the old buffer.
+#. Buffer input 16 um and 8 um (the final form): 31 to 41 mV.
+
+A clamp that lets go before ``gate`` reaches the switch's threshold would
+shorten the growing part, but the clamp must hold the switch's input until
+then (review finding R31), so the next attempt is a faster sense path. The
+row stays on the pending list as unmet.
+
 6 Measurements
 ==============
 
@@ -417,3 +445,86 @@ averaging period, the gate stress's sign, the first effect of an edge pair
 and the skipped first edge of each burst). The last round, run after the
 settled swing was taken over one carrier period and with one more test for
 it, caught all 40.
+
+7 Crossings
+===========
+
+``make crossings`` ran the glitch, tune, pulse and standby benches once on
+the extracted core at the crossing corners of ``signoff/crossings.toml``
+(ff at 1.26 V and 0 C, ff at 1.14 V and 70 C, tt at 0 C and at 70 C, ss at
+70 C with fast passives, ff at 70 C with slow passives), at the design
+that this commit holds. The figures are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_cold
+     - ff_hot_low
+     - tt_cold
+     - tt_hot
+     - ss_hot, fast passives
+     - ff_hot, slow passives
+   * - Short glitch, min / max (ps)
+     - 223 / 799
+     - 277 / 684
+     - 305 / 1433
+     - 309 / 1064
+     - 437 / 1883
+     - 231 / 674
+   * - Long glitch, min / max (ps)
+     - 267 / 1161
+     - 329 / 948
+     - 376 / 2226
+     - 373 / 1591
+     - 524 / 2841
+     - 284 / 996
+   * - Peak, short range, high / low (GHz)
+     - no value
+     - 8.34 / 3.38
+     - 7.64 / 2.35
+     - 7.51 / 2.35
+     - 5.45 / 1.89
+     - 9.94 / 3.73
+   * - Output swing (mVpp)
+     - 406
+     - 294
+     - 317
+     - 322
+     - 204
+     - 335
+   * - Bits in error
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Residual step (mV)
+     - 5.4
+     - 25.6
+     - 43.9
+     - 23.4
+     - 28.4
+     - -31.7
+   * - Gate stress (V)
+     - 1.54
+     - 1.27
+     - 1.38
+     - 1.41
+     - 1.25
+     - 1.51
+   * - Standby (uA), wake-up errors
+     - 0.17, 0
+     - 1.47, 0
+     - 0.03, 0
+     - 0.27, 0
+     - 0.03, 0
+     - 1.63, 0
+
+Two misses were met. At ff_cold the ring at ``ring_tune`` = vdd runs over
+10 GHz, where the tune bench's spectral band ends, so the tune bench gave
+no value there. That is a limit of the measurement's band and not of the
+ring. The residual step missed 30 mV at tt_cold and at ff_hot with slow
+passives, as at the locked corners (section 5.7). The switch's gate stress
+reaches 1.54 V at ff_cold, under the kit's 1.6 V.

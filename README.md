@@ -38,10 +38,53 @@ The conditions below are set once in `benches/conditions.spice`, which every ben
 | Tune pin source | 10 kohm, DC. Each tune pin draws gate leakage only, under 1 uA. |
 | Digital pin source | 50 ohm, 100 ps edges |
 | Trigger low time | The glitch plus 100 ps or more |
-| Trigger high time | 700 ps or more (the `fire_b` delay at ss plus 100 ps) |
+| Trigger high time | 1 ns or more. After a window that the delay line closed, a shorter high time holds the next start until `fire_b` rises. |
 | Wake-up time | 100 ns from enable rising to the first trigger fall |
 
-RESULTS_PLACEHOLDER
+## 3 Results
+
+The figures below come from the clean-clone run of `.ci/run` of 2026-12-22 (`signoff run signoff/outgap.toml`), over the four locked corners. Every figure is from the extracted layout: Magic's extraction of the drawn core with the fingers of each transistor joined (`make extract`), joining wires and decoupling included. The verdict of that run is SIGNOFF OPEN, not a sign-off: the model rows have no bench yet and the own row on the residual step is unmet, and each is in `signoff/pending` with its reason. The low tune figures are taken at the lowest ring tune whose carrier is valid, which is the 0.475 V floor at ff_hot.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| function_tt, function (bits in error) | 0 | 0 | 0 | 0 | 0 | pulse |
+| function_mismatch (10 samples at tt) | 0 | 0 in each | | | | pulse |
+| output_swing (mVpp) | 100 or more | 346 | 225 | 209 | 334 | pulse |
+| peak_short_high (GHz) | 4.6 or more | 7.59 | 5.51 | 5.45 | 9.93 | tune |
+| peak_long_high (GHz) | 4.6 or more | 7.59 | 5.51 | 5.46 | 9.96 | tune |
+| peak_short_low (GHz) | 4.0 or less | 2.29 | 1.63 | 1.76 | 3.75 | tune |
+| peak_long_low (GHz) | 4.0 or less | 2.26 | 1.62 | 1.85 | 3.72 | tune |
+| glitch_short_min (ps) | 450 or less | 306 | 440 | 441 | 229 | glitch |
+| glitch_short_max (ps) | 600 or more | 1268 | 2917 | 1939 | 660 | glitch |
+| glitch_long_min (ps) | 650 or less | 374 | 555 | 543 | 272 | glitch |
+| glitch_long_max (ps) | 900 or more | 1939 | 4884 | 3101 | 919 | glitch |
+| startup (ps) | 150 or less | 109 | 136 | 135 | 71 | startup |
+| energy (pJ) | 15 or less | 14.27 | | | | energy |
+| standby (uA) | 5 or less | | | | 1.63 | standby |
+| bandwidth, stretch (GHz) | 2 or more | 7.05 | 4.91 | 6.26 | 8.25 | bandwidth |
+| switch_input, own (V) | -0.25 or more | -0.099 | -0.082 | -0.086 | -0.125 | pulse |
+| leak, own (dB) | -20 or less | -32.1 | -29.8 | -31.2 | -30.1 | pulse |
+| step, own (mV) | 30 or less either way | 41.0 | 33.6 | 31.4 | -33.1 | pulse |
+| tune_current, own (uA) | 1 or less | 0.047 | 0.023 | 0.025 | 0.080 | pulse |
+| wake, own (errors) | 0 | 0 | 0 | 0 | 0 | standby |
+| rearm, own (ps) | 150 or less | 76 | 124 | 147 | 56 | rearm |
+| gate stress, printed (V) | kit rating 1.6 | 1.41 | 1.18 | 1.25 | 1.50 | pulse |
+
+The stretch row peak_sigma reads 0.0138 (sigma over mean of the spectral peak, 30 mismatch samples at tt, limit 0.03). The drawn core measures 43,227 um2. The drawn configuration `signoff/outgap_drawn.toml` passes DRC with no error, matches LVS and holds the standby current of Magic's own extraction (1.38 uA at ff_hot, `idle` deck). The model rows (ook_rejection, model_agreement) wait for the behavioural model.
+
+The time of each bench at tt on one core is listed below, taken from the first to the last file of its run folder. The extracted figures are from the same clean-clone run, and the schematic ones from one `signoff sim --schematic` call at tt with all nine benches on 8 cores. The whole run of `.ci/run` took 13.5 minutes on 8 cores and 82 CPU-minutes.
+
+| Bench | Extracted (min) | Schematic (min) |
+|---|---|---|
+| pulse | 2.6 | 2.6 |
+| tune | 3.1 | 2.8 |
+| startup | 2.7 | 2.6 |
+| energy | 2.0 | 1.8 |
+| bandwidth | 1.6 | 1.7 |
+| rearm | 1.9 | 2.0 |
+| glitch | 0.6 | 0.5 |
+| standby | 1.2 | 1.3 |
+| spread (one sample) | 0.13 | 0.18 |
 
 ## 4 Use
 
