@@ -15,7 +15,7 @@ Xn1   s1        fire_b       vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1    $
 * Delay line, tuned middle stage
 * ----------------------------------------------------------------------------
 * Minimum length on the tune starve is deliberate. Its halo raises the
-* threshold, which gives the wide current ratio between vdd and the 0.65 V
+* threshold, which gives the wide current ratio between vdd and the 0.60 V
 * glitch floor that the ff_hot long glitch needs.
 Xp2s  p2        bias_p       vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2    $ sized for t_return with the range cap
 Xp2   s2        s1           p2    vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2    $ same as the starve

@@ -21,7 +21,7 @@ Xdtune  ring_tune vss     cap_cmim   w=57.7u l=57.7u                       $ 5 p
 Xps1  pq1     bias_p    vdd   vdd  sg13_lv_pmos w=1536u l=0.13u ng=512  $ near full gate, charge reservoir
 Xpi1  n1      carrier   pq1   vdd  sg13_lv_pmos w=60u   l=0.13u ng=30   $ unstarved rise, wider only loads the fall
 Xni1  n1      carrier   ns1   vss  sg13_lv_nmos w=26u   l=0.13u ng=13   $ sets the top at ss
-Xns1  ns1     ring_tune vss   vss  sg13_lv_nmos w=84u   l=0.13u ng=42   $ 3.8 GHz at the 0.525 V floor, ff_hot
+Xns1  ns1     ring_tune vss   vss  sg13_lv_nmos w=84u   l=0.13u ng=42   $ under 4.0 GHz at the 0.475 V floor, ff_hot
 
 * ----------------------------------------------------------------------------
 * Stage 2, n1 to n2

@@ -77,9 +77,9 @@ the ss_hot top drops to 4.97 GHz and the first edge rises from 50 to
 432 um, and was halved to 216 um to save energy in its driver (section 4),
 which took the ss_hot top from 5.00 to 4.91 GHz.
 
-The floor is 0.525 V. At ss_cold the ring runs at 0.64 GHz there and its
-fourth edge comes 2.69 ns after ``run_b`` falls, later than a short burst
-lasts. The tune bench therefore takes the low figures at the lowest valid
+The floor was first 0.525 V (0.475 V on the drawn core, section 5.6). At
+ss_cold the ring runs at 0.64 GHz at 0.525 V and its fourth edge comes
+2.69 ns after ``run_b`` falls, later than a short burst lasts. The tune bench therefore takes the low figures at the lowest valid
 ring_tune, stepping up from the floor.
 
 1.2 Failures
@@ -417,8 +417,7 @@ during that period (``gate_b`` falls about 180 ps after ``gate`` rises at
 ss_hot), so the switch's input grows from a clamped level to its full swing
 within the period, and the mean of a growing carrier depends on its phase
 at the opening, which changes sign from corner to corner. The attempts so
-far, each on the drawn core with ``benches/timing_core.sp`` for the
-schematic check, are listed below.
+far, each from the pulse bench on the extracted core, are listed below.
 
 #. Pre-roll capacitor 2 um square, buffer input 12 um and 12 um: 8 to
    15 mV at every corner, but the ring floor at ff_hot gave no valid peak

@@ -19,7 +19,7 @@ The core has the pins below. Digital pins swing from vss to vdd.
 
 | Pin | Type | Function |
 |---|---|---|
-| trigger | digital in | Each falling edge fires one pulse. OOK data removes edges. About 0.6 pF of gate. |
+| trigger | digital in | Each falling edge fires one pulse. OOK data removes edges. About 0.55 pF of gate. |
 | enable | digital in | High turns the bias divider on. Low opens it, pulls bias_p to vdd and blocks `trigger` (standby). An enable edge takes effect once `run` is low. |
 | range | digital in | Low selects the short glitch range, high switches a MIM load onto the delay line. |
 | ring_tune | analog in, DC | Gate of the ring's NMOS starve devices, from the ring floor to vdd. Sets the carrier. |
