@@ -91,7 +91,7 @@ The time of each bench at tt on one core is listed below, taken from the first t
 Two commands from a fresh clone do all the set-up:
 
 ```
-make pulse     # installs the Python package, runs the OOK pulse bench at tt and prints its figures
+make pulse     # installs the Python package, draws and extracts the core, runs the OOK pulse bench at tt
 make test      # draws the core, runs the unit tests, then signoff run on every configuration, then the open items
 ```
 
