@@ -95,7 +95,7 @@ make pulse     # installs the Python package, draws and extracts the core, runs 
 make test      # draws the core, runs the unit tests, then signoff run on every configuration, then the open items
 ```
 
-`make pulse` prints the pulse figures and the rows they meet or miss. `make sim BENCH=tune CORNER=ss_hot` runs any bench at any corner while designing. `make crossings` runs the block benches at the crossing corners, outside CI. A block testbench runs with `python3 benches/block.py benches/ring_block.sp --corner ss_hot`.
+`make pulse` prints the pulse figures and the rows they meet or miss, and exits non-zero while one of them is missed (the residual step at tt, see section 3). `make sim BENCH=tune CORNER=ss_hot` runs any bench at any corner while designing. `make crossings` runs the block benches at the crossing corners, outside CI. A block testbench runs with `python3 benches/block.py benches/ring_block.sp --corner ss_hot`.
 
 ## 5 Tools
 
