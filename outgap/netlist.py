@@ -62,7 +62,7 @@ def merge_fingers(text):
             devices[key] = {"w": 0.0, "ng": 0, "areas": [0.0] * 4}
             order.append(key)
         device = devices[key]
-        device["w"] += value(parameters["w"]) * int(value(parameters.get("ng", "1")))
+        device["w"] += value(parameters["w"])
         device["ng"] += int(value(parameters.get("ng", "1")))
         device["areas"] = [total + part for total, part in zip(device["areas"], areas)]
 

@@ -53,7 +53,8 @@ def test_other_devices_and_lines_stay():
 
 
 def test_a_device_with_fingers_counts_each():
-    text = "X0 d g s b sg13_lv_nmos w=1u l=0.13u ng=2 ad=1p as=1p pd=1u ps=1u\n" \
+    # w is the width over all of a device's fingers, as in the kit's model
+    text = "X0 d g s b sg13_lv_nmos w=2u l=0.13u ng=2 ad=1p as=1p pd=1u ps=1u\n" \
            "X1 d g s b sg13_lv_nmos w=1u l=0.13u ad=1p as=1p pd=1u ps=1u\n"
     merged = devices(netlist.merge_fingers(text))[("d", "g", "s", "sg13_lv_nmos", "0.13u")]
     assert float(merged["w"]) == pytest.approx(3e-6) and merged["ng"] == "3"
