@@ -12,7 +12,7 @@ GDS     := build/gds/outgap.gds
 MAGIC   := build/extracted/outgap.spice
 FINGERS := build/extracted/outgap_nf.spice
 
-.PHONY: setup gds extract pulse sim unit test crossings clean
+.PHONY: setup gds extract pulse sim unit test crossings plots clean
 
 # Python package and its test tools
 setup:
@@ -55,6 +55,11 @@ test: extract unit
 # Block benches at the crossing corners, outside CI
 crossings: extract
 	$(SIGNOFF) run signoff/crossings.toml
+
+# Datasheet plots from the model bench's results of the last run
+plots:
+	$(PYTHON) -m pip install --quiet -e ".[plots]"
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -30,7 +30,7 @@
 * ----------------------------------------------------------------------------
 * Port network at rf_out
 * ----------------------------------------------------------------------------
-.param port_l       = 2n
+.param port_l       = 2e-9
 .param port_q       = 15
 .param port_f0      = 4.3e9
 .param port_ohm     = 50

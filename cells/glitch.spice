@@ -54,8 +54,8 @@ Xq3s  q3        vdd          vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4    $
 * ----------------------------------------------------------------------------
 * gate_b = not(window and sense). window is the unsloped NOR of fire_b and
 * line, so gate_b rises one stage after either, while the sloped gate is
-* still over 0.75 V at every corner. The skewed sense inverter lets gate_b
-* reach 0.45 V only once gate is over 1.1 V, well past the switch's
+* still over 0.75 V at every corner. The sense inverter trips near 0.6 V,
+* so gate_b lets go of the clamp only once gate is past the switch's
 * threshold.
 Xw1p  w1        fire_b       vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4    $ series pair
 Xw2p  window    line         w1    vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4    $ series pair

@@ -1,0 +1,796 @@
+=================
+OUTGAP datasheet
+=================
+
+Gated-ring impulse-radio UWB pulse generator, hard macro on IHP SG13G2
+
+.. |model-pending| replace:: (model pending)
+
+1 Description
+=============
+
+OUTGAP generates the carrier bursts of an impulse-radio UWB transmitter for
+a wearable biotelemetry chip. Each falling edge of ``trigger`` sends one
+burst of a 4.0 to 4.6 GHz carrier into a 50 ohm port, at up to 500 MHz
+pulse rate. On-off keying (OOK) is made by leaving out trigger edges. The
+carrier is set by ``ring_tune`` and the pulse duration by ``glitch_tune``,
+within one of two ranges chosen by ``range``. The core is built from the
+kit's sg13_lv transistors, rppd resistors and cap_cmim capacitors only, and
+runs from 1.14 to 1.26 V over 0 to 70 C.
+
+A falling trigger edge raises ``run``, which closes one series PMOS switch
+in the carrier stage of a three-stage current-starved ring oscillator. The
+ring starts from one fixed stopped state, so its first edge comes one
+stage delay later. A two-inverter buffer, which holds ``drive`` at vss
+while the ring is stopped, drives the carrier through a 1 pF MIM DC block
+into a single series NMOS switch. While the switch is still off, a clamp
+on its input lets the DC block charge to the carrier's mean during a
+pre-roll. A NOR glitch of 450 to 900 ps then opens the switch with sloped
+edges, so the burst leaves ``rf_out`` as a zero-mean carrier with a smooth
+envelope. The window closes when the delay line ends the glitch or when
+``trigger`` rises, and ``run`` falls a hold later. The ring stops, ``drive``
+returns to vss and the DC block discharges through the clamp.
+
+A 2 nH shunt inductor at the port, outside the core, forms a second-order
+high-pass with the DC block and removes the baseband step that remains
+when the switch opens. An rppd divider biases the PMOS starve gates of the
+ring, the delay line and the NOR (``bias_p``). With ``enable`` low the
+divider is open, ``bias_p`` is pulled to vdd and the edge chain ignores
+``trigger``. This is the standby state.
+
+The blocks and their signals are shown below.
+
+::
+
+                            run, run_b                 carrier             drive
+   trigger ──►┐                ┌──────────► ring ─────────► buffer ─────────► attenuator ──► rf_out
+   enable  ──►┼─ edge_chain ───┤              ▲ ▲                                ▲ ▲            │
+              │    ▲           │ fire_b       │ └── ring_tune           gate,    │ │            ├── 2 nH, Q 15 ── vss
+              │    │ gate_b    └──────► glitch ──────────────────────── gate_b ──┘ │            └── 50 ohm port
+              │    └──────────────────── ▲  ▲ │                                    │
+              │     glitch_tune, range ──┘  │ │ bias_p (PMOS starve gates)         │ DC block, clamp
+              └── active ──────────────► bias ┴─┘
+
+The six blocks are listed in the following table. Each is one netlist in
+``cells/``, and ``cells/outgap.spice`` joins them with four 5 pF decoupling
+capacitors between vdd and vss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Block
+     - Function
+   * - edge_chain
+     - Run gate driven directly by the trigger pin, ``run`` and ``run_b``
+       drivers, the pre-roll delay to ``fire_b`` and the two stops of the
+       ring (a hold after ``fire_b`` rises, and the window's end).
+   * - glitch
+     - Three-stage current-starved delay line with ``glitch_tune`` on its
+       middle stage and a MIM load switched in by ``range``, the sloped NOR
+       that makes ``gate``, and the clamp drive ``gate_b``.
+   * - ring
+     - Three current-starved stages with ``ring_tune`` on the NMOS starve
+       gates, a series PMOS switch on ``run_b`` in the carrier stage, a reset
+       that holds ``carrier`` low, and a 5 pF MIM on ``ring_tune``.
+   * - buffer
+     - Two non-inverting inverter stages from ``carrier`` to ``drive``.
+   * - attenuator
+     - 1 pF MIM DC block, series NMOS output switch on ``gate`` and input
+       clamp on ``gate_b``.
+   * - bias
+     - rppd divider tapped at 0.2 of vdd for ``bias_p``, its enable switch,
+       the standby pull-up and a 2 pF MIM on ``bias_p``.
+
+2 Pins
+======
+
+The core has the eight pins below. Digital pins swing from vss to vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 18 52
+
+   * - Pin
+     - Type
+     - Range
+     - Function
+   * - trigger
+     - digital in
+     - vss to vdd
+     - Each falling edge fires one pulse. About 0.55 pF of gate.
+   * - enable
+     - digital in
+     - vss to vdd
+     - High closes the bias divider. Low opens it, pulls ``bias_p`` to vdd
+       and blocks ``trigger`` (standby). An enable edge takes effect once
+       ``run`` is low, so a window is never cut.
+   * - range
+     - digital in
+     - vss to vdd
+     - Low selects the short glitch range. High switches a MIM load onto
+       the delay line for the long range.
+   * - ring_tune
+     - analog in, DC
+     - 0.475 V to vdd
+     - Gate of the ring's NMOS starve devices. Sets the carrier.
+   * - glitch_tune
+     - analog in, DC
+     - 0.60 V to vdd
+     - Gate of the delay line's tuned starve device. Sets the glitch.
+   * - rf_out
+     - RF out
+     - about 0 V DC
+     - Output switch into the 50 ohm port. Its DC path to ground is the
+       port inductor.
+   * - vdd
+     - supply
+     - 1.14 to 1.26 V
+     - Supply.
+   * - vss
+     - supply
+     - 0 V
+     - Ground and substrate.
+
+3 Operating conditions
+======================
+
+The conditions below hold for every figure in section 4. The benches set
+the floors, sources, wake-up time and port network once, in
+``benches/conditions.spice``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.14 to 1.26 V
+   * - Temperature
+     - 0 to 70 C
+   * - Ring floor (lowest ``ring_tune``)
+     - 0.475 V
+   * - Glitch floor (lowest ``glitch_tune``)
+     - 0.60 V
+   * - Tune pin source
+     - 10 kohm, DC. Each tune pin draws gate leakage only, under 1 uA.
+       ``ring_tune`` carries a 5 pF MIM inside the core, so a new setting
+       settles through 10 kohm with a 50 ns time constant.
+   * - Digital pin source
+     - 50 ohm, 100 ps edges
+   * - Pulse rate
+     - 500 MHz or less
+   * - Trigger low time
+     - The glitch plus 100 ps or more
+   * - Trigger high time
+     - 1 ns or more. After a window that the delay line closed, a shorter
+       high time holds the next start until ``fire_b`` rises.
+   * - Wake-up time
+     - 100 ns from ``enable`` rising to the first trigger fall
+   * - Load at ``rf_out``
+     - 50 ohm port with a 2 nH shunt inductor of Q 15 (at 4.3 GHz), outside
+       the core
+
+The four corners at which every figure is taken are listed below. The
+passives column sets the rppd and cap_cmim corners of the kit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - vdd (V)
+     - Temperature (C)
+     - Passives
+   * - tt
+     - tt
+     - 1.20
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.14
+     - 0
+     - wcs
+   * - ss_hot
+     - ss
+     - 1.14
+     - 70
+     - wcs
+   * - ff_hot
+     - ff
+     - 1.26
+     - 70
+     - bcs
+
+4 Electrical characteristics
+============================
+
+4.1 Figures over the corners
+----------------------------
+
+The table below gives every row at the four corners. The transistor
+figures come from the clean-clone run of ``.ci/run`` of 2026-12-22
+(``signoff run signoff/outgap.toml``) on the extracted layout, which is
+Magic's extraction of the drawn core with the fingers of each transistor
+joined (``make extract``), wiring and decoupling included. The model
+figures will come from the ``model`` bench at the same corners and are
+not measured yet. "Own" marks a row that the project adds to the specification's,
+"stretch" a row that is printed and gates nothing, and a dash a corner at
+which the row is not set and was not run. The benches' conditions are
+given in section 4.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 9 9 9 9 18
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Source, bench
+   * - Bits in error, OOK pattern (``function_tt``, ``function``)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - Extracted, pulse
+   * - Bits in error, 10 mismatch samples at tt (``function_mismatch``)
+     - 0
+     - 0 in each
+     - \-
+     - \-
+     - \-
+     - Extracted, pulse
+   * - Spectral peak, highest ring tune, short range (GHz)
+     - 4.6 or more
+     - 7.59
+     - 5.51
+     - 5.45
+     - 9.93
+     - Extracted, tune
+   * - Spectral peak, highest ring tune, long range (GHz)
+     - 4.6 or more
+     - 7.59
+     - 5.51
+     - 5.46
+     - 9.96
+     - Extracted, tune
+   * - Spectral peak, lowest valid ring tune, short range (GHz)
+     - 4.0 or less
+     - 2.29
+     - 1.63
+     - 1.76
+     - 3.75
+     - Extracted, tune
+   * - Spectral peak, lowest valid ring tune, long range (GHz)
+     - 4.0 or less
+     - 2.26
+     - 1.62
+     - 1.85
+     - 3.72
+     - Extracted, tune
+   * - Shortest glitch, short range (ps)
+     - 450 or less
+     - 306
+     - 440
+     - 441
+     - 229
+     - Extracted, glitch
+   * - Longest glitch, short range (ps)
+     - 600 or more
+     - 1268
+     - 2917
+     - 1939
+     - 660
+     - Extracted, glitch
+   * - Shortest glitch, long range (ps)
+     - 650 or less
+     - 374
+     - 555
+     - 543
+     - 272
+     - Extracted, glitch
+   * - Longest glitch, long range (ps)
+     - 900 or more
+     - 1939
+     - 4884
+     - 3101
+     - 919
+     - Extracted, glitch
+   * - Output swing into 50 ohm at 4.3 GHz (mVpp)
+     - 100 or more
+     - 346
+     - 225
+     - 209
+     - 334
+     - Extracted, pulse
+   * - Start-up, ring gate edge to 90% of settled swing (ps)
+     - 150 or less
+     - 109
+     - 136
+     - 135
+     - 71
+     - Extracted, startup
+   * - Energy per pulse (pJ)
+     - 15 or less
+     - 14.27
+     - \-
+     - \-
+     - \-
+     - Extracted, energy
+   * - Standby current (uA)
+     - 5 or less
+     - \-
+     - \-
+     - \-
+     - 1.63
+     - Extracted, standby
+   * - Single-pulse -10 dB bandwidth at 450 ps (GHz), stretch
+     - 2 or more
+     - 7.05
+     - 4.91
+     - 6.26
+     - 8.25
+     - Extracted, bandwidth
+   * - Sigma over mean of the spectral peak, 30 mismatch samples at tt,
+       stretch
+     - 0.03 or less
+     - 0.0138
+     - \-
+     - \-
+     - \-
+     - Extracted, spread
+   * - Lowest switch input while ``gate`` is under half supply (V), own
+     - -0.25 or more
+     - -0.099
+     - -0.082
+     - -0.086
+     - -0.125
+     - Extracted, pulse
+   * - Leak, ``rf_out`` energy while ``gate`` is under 0.3 V against the
+       energy while it is over (dB), own
+     - -20 or less
+     - -32.1
+     - -29.8
+     - -31.2
+     - -30.1
+     - Extracted, pulse
+   * - Residual step, mean switch input over the first carrier period
+       after ``gate`` passes 0.45 V (mV), own
+     - 30 or less either way
+     - 41.0, missed
+     - 33.6, missed
+     - 31.4, missed
+     - -33.1, missed
+     - Extracted, pulse
+   * - Mean current into ``ring_tune`` (uA), own
+     - 1 or less
+     - 0.047
+     - 0.023
+     - 0.025
+     - 0.080
+     - Extracted, pulse
+   * - Pulses in error after wake-up, with an enable fall inside a window,
+       own
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - Extracted, standby
+   * - Rearm, trigger fall to ``run`` rise after a window (ps), own
+     - 150 or less
+     - 76
+     - 124
+     - 147
+     - 56
+     - Extracted, rearm
+   * - Switch gate stress (V), printed
+     - 1.6 (kit)
+     - 1.41
+     - 1.18
+     - 1.25
+     - 1.50
+     - Extracted, pulse
+   * - OOK density below 2.0 GHz under its peak (dB)
+     - 15 or more
+     - |model-pending|
+     - |model-pending|
+     - |model-pending|
+     - |model-pending|
+     - Model, model
+   * - Model against transistors, single-pulse -10 dB bandwidth (%)
+     - 10 or less
+     - |model-pending|
+     - |model-pending|
+     - |model-pending|
+     - |model-pending|
+     - Model, model
+   * - Model against transistors, energy below 2.0 GHz of a pulse pair
+       (dB), own
+     - 3 or less
+     - |model-pending|
+     - |model-pending|
+     - |model-pending|
+     - |model-pending|
+     - Model, model
+   * - Envelope fit error to A exp(-(t/tau)^2) (%), stretch
+     - none
+     - |model-pending|
+     - |model-pending|
+     - |model-pending|
+     - |model-pending|
+     - Model, model
+   * - Glitch edge jitter, an estimate from .noise (fs), stretch
+     - none
+     - |model-pending|
+     - |model-pending|
+     - |model-pending|
+     - |model-pending|
+     - Model, model
+
+The low peak rows are taken at the lowest ring tune whose carrier is
+valid. A carrier is valid when the ring makes four rising edges while
+``run`` is high and the spectral peak at ``rf_out`` lies within 10% of the
+ring's frequency. At ff_hot that is the 0.475 V floor. At the other
+corners the floor's carrier is not valid (at ss the ring makes too few
+edges, and at tt the largest line is its second harmonic), so the tune
+bench finds the lowest valid setting by halving.
+
+The residual step misses its own 30 mV row at every corner. The clamp is
+still letting go during the first carrier period after the switch opens,
+so the switch's input grows from its clamped level to full swing within
+that period, and its mean depends on the carrier's phase at the opening.
+The cause and the attempts so far are given in the OUTGAP design notes,
+section 5.7. The port's high-pass removes what is left of the step, and
+the OOK rejection row will judge its effect at the port once the model
+runs.
+
+The switch's gate stress is the largest voltage between its gate and its
+source, drain or body over the OOK pattern. It reaches 1.50 V at ff_hot,
+and 1.54 V at the ff_cold crossing (section 8). The kit's model parameters
+for the low-voltage MOS transistors (SG13G2_dev library, PSP 103.6 model
+parameters, revision 200310, models sg13g2_lv_nmos_psp and
+sg13g2_lv_pmos_psp) set VGS_MAX, VGD_MAX and VGB_MAX to 1.6 V, and the
+SG13G2 Process Specification (Rev. 1.2, sections 2.1 and 2.2) specifies the
+thin-oxide NMOS and PMOS for a VGS of 1.65 V or less at 125 C. The worst
+figure stays 0.06 V under the 1.6 V limit. The models' own check of these
+limits is off by default (SWSOA = 0), and no bench turns it on. The pulse
+bench measures the stress on the switch alone, whose input the DC block
+swings below vss, and no other device's stress is measured.
+
+4.2 Bench conditions
+--------------------
+
+Each bench drives the extracted core through the pin sources of section 3
+and loads ``rf_out`` with the port network. The conditions of each bench
+are listed below. A trimmed bench sets ``ring_tune`` and ``glitch_tune`` by
+search at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Bench
+     - Conditions
+   * - pulse
+     - Ring trimmed to 4.3 GHz and glitch to 450 ps, short range. OOK pattern
+       101110000001 at 500 MHz. The swing is the worst over the ones.
+   * - tune
+     - One burst with the glitch at its floor (the longest glitch), both
+       ranges, ``ring_tune`` at vdd and at the lowest valid setting.
+   * - glitch
+     - Glitch width at half supply, both ranges, ``glitch_tune`` at vdd
+       (shortest) and at the floor (longest), trigger held low for 8 ns.
+   * - startup
+     - Ring trimmed to 4.0, 4.3 and 4.6 GHz, ``glitch_tune`` at vdd,
+       three pulses at 500 MHz. The worst of the later pulses counts.
+   * - energy
+     - All ones at 500 MHz, long range, ring at 4.3 GHz, glitch at 900 ps.
+       Supply energy per pulse, first pulse left out.
+   * - standby
+     - ``enable`` low, trigger held high and held low, supply current from a
+       transient. For the wake-up row, a pulse train starts 100 ns after
+       ``enable`` rises, and ``enable`` falls inside the third window.
+   * - bandwidth
+     - One pulse at 4.3 GHz and 450 ps, short range.
+   * - rearm
+     - Long range at 500 MHz, ring at 4.3 GHz, ``glitch_tune`` at vdd and
+       with the glitch at 900 ps. Every pulse after the first.
+   * - spread
+     - One burst with ``ring_tune`` fixed at 0.67 V (4.3 GHz at tt), long
+       range, glitch at its floor, 30 mismatch samples at tt.
+   * - model
+     - Tables from extracted core and block runs at the same corner, random
+       OOK at 500 MHz, short range, 4.3 GHz, 450 and 600 ps (section 7).
+
+5 Typical curves
+================
+
+The figures of this section and of section 6 are drawn by
+``doc/plots.py`` (``python3 doc/plots.py`` from the project root) from the
+files that the ``model`` bench writes at each corner and from the drawn
+core's GDS. Figures 1 to 4 come from the ``model`` bench's run of
+|model-pending|, and are missing until that bench has run.
+
+.. figure:: plots/pulse.png
+   :alt: Single pulse at rf_out, model and extracted layout
+
+   Figure 1. One pulse at ``rf_out`` at tt with the ring at 4.3 GHz and a
+   450 ps glitch, from the ``model`` bench. The model's pulse (dashed) is
+   drawn over the pulse of the extracted layout. The model's -10 dB
+   bandwidth differs from the transistors' by |model-pending| %.
+
+.. figure:: plots/spectrum.png
+   :alt: Random OOK power density at rf_out, model
+
+   Figure 2. Power density of random OOK at 500 MHz (2^15 bits), short
+   range, 4.3 GHz, 450 ps, at tt, in 1 MHz resolution with its lines and
+   the glitch feedthrough, from the model. The dashed lines mark 2.0 GHz
+   and 15 dB under the peak. Below 2.0 GHz the density stays
+   |model-pending| dB under the peak at tt, and the worst corner and
+   setting give |model-pending| dB.
+
+.. figure:: plots/carrier.png
+   :alt: Carrier against ring_tune at four corners
+
+   Figure 3. Carrier against ``ring_tune`` at the four corners, from the
+   ring tables that the ``model`` bench takes from runs of the extracted
+   core. A gap marks a setting whose carrier was not timed. The shaded band
+   is 4.0 to 4.6 GHz.
+
+.. figure:: plots/glitch.png
+   :alt: Glitch width against glitch_tune at four corners, both ranges
+
+   Figure 4. Glitch width at half supply against ``glitch_tune`` for both
+   ranges at the four corners, from the glitch tables of the ``model``
+   bench on the extracted core. A gap marks a setting whose glitch outlasts
+   the bench's window. The lines mark the 450 and 600 ps (short) and 650
+   and 900 ps (long) limits.
+
+6 Drawn core
+============
+
+The core is drawn by ``layout/outgap.py`` with klayout.db from the kit's
+PCells, and the build writes its GDS (``make gds``). The ring is drawn with
+its three stages side by side, their inverters in one central row pair and
+each 1536 um starve folded into 16 parts. The buffer abuts the ring's
+centre rows and the attenuator abuts the buffer. vdd runs on TopMetal1 and
+vss on Metal5, each with a bus along the top and the bottom of the core,
+joined by vertical straps. Of the four 5 pF decoupling capacitors, one
+lies below the ring, two over the edge chain and one beside the bias.
+
+The core measures 43,227 um2, a bounding box of 214.6 um by 201.5 um
+(``outgap.area_um2`` in the clean-clone run of 2026-12-22). In the GDS's
+own coordinates the box runs from (-11.24, -64.23) to (203.34, 137.22) um.
+
+.. figure:: plots/layout.png
+   :alt: Drawn core with blocks, pins and main layers
+
+   Figure 5. The drawn core with its blocks (dashed), its pins (red) and
+   seven main layers, drawn by ``doc/plots.py`` from the GDS that
+   ``layout/outgap.py`` writes at this revision (drawn layout).
+
+The pins are listed in the following table. Each is a box on the metal's
+pin purpose with a text label at its centre, and the place given is the
+label's, in the GDS's coordinates. The six signal pins lie inside the core's
+outline, at the top end of each block's Metal4 port riser, and not on its
+edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - x (um)
+     - y (um)
+     - Pin box (um)
+   * - trigger
+     - Metal4
+     - 183.82
+     - 113.36
+     - 0.2 by 1.0
+   * - enable
+     - Metal4
+     - 183.18
+     - 123.54
+     - 0.2 by 1.0
+   * - range
+     - Metal4
+     - 195.30
+     - 18.42
+     - 0.2 by 1.0
+   * - glitch_tune
+     - Metal4
+     - 194.66
+     - 17.98
+     - 0.2 by 1.0
+   * - ring_tune
+     - Metal4
+     - -1.92
+     - 5.66
+     - 0.2 by 1.0
+   * - rf_out
+     - Metal4
+     - 127.58
+     - 17.98
+     - 0.2 by 1.0
+   * - vdd
+     - TopMetal1
+     - -10.24
+     - 135.72
+     - 2.0 by 3.0
+   * - vss
+     - Metal5
+     - -10.24
+     - -62.73
+     - 2.0 by 3.0
+
+Nine inner nets carry a text label without a pin box, so the benches can
+probe them on the extracted core: ``run``, ``run_b``, ``carrier``,
+``drive``, ``gate``, ``gate_b``, ``line``, ``fire_b`` and the switch's
+input ``xatten/sw_in``.
+
+The drawn configuration (``signoff/outgap_drawn.toml``) runs the kit's
+KLayout DRC deck, LVS with Magic and netgen, and Magic's extraction. In
+the clean-clone run of 2026-12-22 the core passed DRC with no violation
+and matched LVS, and Magic's own extraction drew 1.38 uA of standby
+current at ff_hot (``idle`` deck, trigger high, divider disabled) against
+5 uA. A run of the same configuration on this revision's drawing matched
+133 devices and 8 ports in LVS and extracted 3.37 pF of wiring
+capacitance. Density rules run only on cells marked for them and antenna
+rules are not run, so neither was checked on this core. The extraction
+holds capacitance only, with no wire resistance and no inductance, and the
+port inductor stays in the benches.
+
+Magic lists every finger of a multi-finger transistor as a transistor of
+its own, and the kit's model gives a lone finger about 45% more gate
+capacitance than the same finger inside a multi-finger device. On that
+netlist the ring read 4.33 GHz at ss_hot with ``ring_tune`` at vdd,
+against 5.42 GHz with its fingers joined, where the row asks for 4.6 GHz. The rows of
+section 4 are therefore judged on Magic's extraction with the fingers of
+each transistor joined again into one device (``make extract``), which is
+the form that the schematic and the kit's model use and which keeps every
+extracted capacitor. Magic's own netlist is simulated only by the standby
+row of the drawn configuration. This stays an open item (section 8).
+
+7 Behavioural model
+===================
+
+The behavioural model (``outgap/model.py``, numpy and scipy) gives the
+figures that the transistor benches can't give within CI's time, which
+are the spectra of long random OOK trains, the envelope fit and the
+jitter estimate.
+
+The model treats the buffer as a square wave between table levels behind
+a table resistance, held at vss while the ring is stopped. The DC block,
+the clamp's resistance on ``gate_b(t)``, the switch's resistance on
+``gate(t)`` and the port network (2 nH, Q 15, 50 ohm) form one
+time-varying circuit, which is integrated from the ring's start. The
+switch's gate drive is taken from the lower of its two terminals. Because
+the integration starts with the ring, the pre-roll sets the DC block's
+voltage at the switch's opening as it does on the transistors. Glitch
+feedthrough is added from a table measured with the ring held. The tables
+come from runs of the extracted core and blocks that the ``model`` bench
+makes at the same corner.
+
+Pulses are formed for each preceding bit pattern, and random OOK trains of
+2^15 bits at 500 MHz give the spectrum at 1 MHz resolution with its
+lines. The model gives the figures below at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 14 14
+
+   * - Figure
+     - Definition
+     - Limit
+     - Row
+   * - ``ook_rejection_db``
+     - Density below 2.0 GHz under the spectrum's peak, random OOK at
+       500 MHz, short range, 4.3 GHz, the worse of 450 and 600 ps
+     - 15 dB or more
+     - ook_rejection
+   * - ``bw_error_pct``
+     - Single-pulse -10 dB bandwidth of the model against a transistor
+       pulse of the extracted core
+     - 10% or less
+     - model_agreement
+   * - ``lowband_error_db``
+     - Energy below 2.0 GHz of the model against a transistor pulse pair
+       (a one after a zero and after a one)
+     - 3 dB or less
+     - own row
+   * - ``fit_error_pct``
+     - Error of the envelope's fit to A exp(-(t/tau)^2)
+     - none
+     - envelope_fit, stretch
+   * - ``jitter_fs``
+     - Glitch edge jitter, an estimate
+     - none
+     - jitter_estimate, stretch
+
+The jitter is an estimate and is labelled as one wherever it is printed.
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the figure is the noise voltage from ``.noise`` on the
+delay line's timing node divided by that node's slew at the crossing. At
+tt the model gives |model-pending| fs.
+
+8 Verification status
+=====================
+
+8.1 Run and met
+---------------
+
+The clean-clone run of ``.ci/run`` of 2026-12-22 (``make test``) drew and
+extracted the core, ran the unit tests, and then ran ``signoff run`` on
+each configuration. Its verdict is SIGNOFF OPEN, which is not a sign-off.
+Every item that failed stands on the open list below. In that run the
+extracted core met, at every corner, the tune, glitch, output swing and
+start-up rows and the function rows, also over 10 mismatch samples at tt.
+It met the energy row at tt, the standby row at ff_hot, and the project's
+own rows for switch input, leak, tune current, wake-up and rearm. The
+stretch rows for bandwidth and for the spread of the spectral peak were
+met. The drawn core passed DRC and LVS (section 6). The planted faults
+were caught: the divider's enable switch with its gate on vdd by the
+standby row, and the glitch NOR's pull-down drawn with its gate on
+``fire_b`` by LVS.
+
+Outside CI, ``make crossings`` ran the glitch, tune, pulse and standby
+benches once on the extracted core at six crossing corners (ff at 0 C and
+1.26 V, ff at 70 C and 1.14 V, tt at 0 C and at 70 C, ss at 70 C with fast
+passives, ff at 70 C with slow passives). No bit was in error, the output
+swing stayed at 204 mVpp or more, the standby current at 1.63 uA or less,
+and the gate stress at 1.54 V or less. The residual step missed 30 mV at
+tt at 0 C (43.9 mV) and at ff with slow passives (-31.7 mV), as at the
+locked corners. The figures are in the OUTGAP design notes, section 7.
+
+The measurement code has unit tests with known answers, both orders of
+unequal values and garbled inputs. In the last round of forty one-line
+breaks of that code, the tests caught every one (OUTGAP design notes,
+section 6).
+
+8.2 Open items
+--------------
+
+The items below are open, and no release is cut while one stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - State
+   * - OOK rejection (``ook_rejection``)
+     - Not measured. The row is judged on the model, and the ``model``
+       bench does not run yet.
+   * - Model agreement (``model_agreement``)
+     - Not measured, for the same reason.
+   * - Behavioural model
+     - Not built yet: block tables, port network, envelope fit, OOK spectra
+       and jitter estimate, and with them the own row on the low-band error
+       (3 dB or less at every corner).
+   * - Planted model fault
+     - The planted circuit fault that must move a model figure comes with
+       the model.
+   * - Datasheet
+     - This draft. The model figures and figures 1 to 4 wait for the model.
+   * - Finger-by-finger extraction
+     - The rows are judged on Magic's extraction with the fingers joined
+       (section 6). Magic's own netlist is simulated only by the standby
+       row of the drawn configuration.
+   * - Residual step (``step``)
+     - Unmet at every corner, with 40.97 mV at tt, 33.59 mV at ss_cold,
+       31.42 mV at ss_hot and -33.07 mV at ff_hot, against 30 mV either
+       way. It grew when the buffer's input trip point was moved to
+       mid-supply for a valid carrier at the ring floor (OUTGAP design
+       notes, sections 5.6 and 5.7).
+   * - Tune figures at the ff_cold crossing
+     - At ff, 1.26 V and 0 C the ring at ``ring_tune`` = vdd runs over
+       10 GHz, where the tune bench's spectral band ends, so the tune
+       bench gave no value there.
