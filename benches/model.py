@@ -112,20 +112,6 @@ def glitch_widths(corner, ring_tune, long_range, count):
     return widths
 
 
-def tune_for_width(widths, target):
-    """glitch_tune of a width, interpolated in the logarithm of the width
-    over the settings that gave one."""
-    volts = np.array(sorted(v for v, width in widths.items() if width is not None))
-    if volts.size < 2:
-        raise MeasurementError("fewer than two glitch settings with a width")
-    logs = np.log([widths[v] for v in volts])
-    if np.any(np.diff(logs) >= 0):
-        raise MeasurementError("the glitch does not shorten as glitch_tune rises")
-    if not logs[-1] <= np.log(target) <= logs[0]:
-        raise MeasurementError(f"{target * 1e12:.0f} ps lies outside the glitch table")
-    return round(float(np.interp(np.log(target), logs[::-1], volts[::-1])), 4)
-
-
 # ----------------------------------------------------------------------------
 # Transistor pulses
 # ----------------------------------------------------------------------------
@@ -201,9 +187,9 @@ def bench():
     long = glitch_widths(corner, ring_tune, True, LONG_ROWS)
     settings = []
     for target in GLITCHES:
-        volts = tune_for_width(short, target)
+        volts = tables.tune_for_width(short, target)
         short[volts] = trim.glitch_width(corner, volts, False, ring_tune)
-        settings.append(tune_for_width(short, target))
+        settings.append(tables.tune_for_width(short, target))
     rejections, pairs, spectra = [], {}, {}
     bits = model.random_bits(OOK_BITS, OOK_SEED)
     for target, volts in zip(GLITCHES, settings):

@@ -4,8 +4,6 @@ OUTGAP datasheet
 
 Gated-ring impulse-radio UWB pulse generator, hard macro on IHP SG13G2
 
-.. |model-pending| replace:: (model pending)
-
 1 Description
 =============
 
@@ -399,40 +397,40 @@ given in section 4.2.
      - Extracted, pulse
    * - OOK density below 2.0 GHz under its peak (dB)
      - 15 or more
-     - |model-pending|
-     - |model-pending|
-     - |model-pending|
-     - |model-pending|
-     - Model, model
+     - 16.9
+     - 15.0
+     - 17.7
+     - 21.9
+     - Model, model bench
    * - Model against transistors, single-pulse -10 dB bandwidth (%)
      - 10 or less
-     - |model-pending|
-     - |model-pending|
-     - |model-pending|
-     - |model-pending|
-     - Model, model
-   * - Model against transistors, energy below 2.0 GHz of a pulse pair
-       (dB), own
+     - 1.9
+     - 5.8
+     - 4.1
+     - 3.9
+     - Model, model bench
+   * - Model against transistors, density below 2.0 GHz under the peak
+       of a pulse pair (dB), own
      - 3 or less
-     - |model-pending|
-     - |model-pending|
-     - |model-pending|
-     - |model-pending|
-     - Model, model
+     - 0.8
+     - 2.8
+     - 1.3
+     - 1.4
+     - Model, model bench
    * - Envelope fit error to A exp(-(t/tau)^2) (%), stretch
      - none
-     - |model-pending|
-     - |model-pending|
-     - |model-pending|
-     - |model-pending|
-     - Model, model
+     - 36.2
+     - 30.7
+     - 35.7
+     - 37.0
+     - Model, model bench
    * - Glitch edge jitter, an estimate from .noise (fs), stretch
      - none
-     - |model-pending|
-     - |model-pending|
-     - |model-pending|
-     - |model-pending|
-     - Model, model
+     - 1106
+     - 669
+     - 750
+     - 1601
+     - Model, model bench
 
 The low peak rows are taken at the lowest ring tune whose carrier is
 valid. A carrier is valid when the ring makes four rising edges while
@@ -448,8 +446,9 @@ so the switch's input grows from its clamped level to full swing within
 that period, and its mean depends on the carrier's phase at the opening.
 The cause and the attempts so far are given in the OUTGAP design notes,
 section 5.7. The port's high-pass removes what is left of the step, and
-the OOK rejection row will judge its effect at the port once the model
-runs.
+the model's OOK rejection row judges its effect at the port: it is met at
+every corner, with its thinnest margin at ss_cold with the 450 ps glitch
+(15.0 dB against 15 dB, 0.03 dB to spare), the design's thinnest margin.
 
 The switch's gate stress is the largest voltage between its gate and its
 source, drain or body over the OOK pattern. It reaches 1.50 V at ff_hot,
@@ -515,8 +514,8 @@ search at each corner.
 The figures of this section and of section 6 are drawn by
 ``doc/plots.py`` (``python3 doc/plots.py`` from the project root) from the
 files that the ``model`` bench writes at each corner and from the drawn
-core's GDS. Figures 1 to 4 come from the ``model`` bench's run of
-|model-pending|, and are missing until that bench has run.
+core's GDS (``make plots``). Figures 1 to 4 come from the ``model``
+bench's runs in the clean-clone run of ``.ci/run`` of 2026-12-22.
 
 .. figure:: plots/pulse.png
    :alt: Single pulse at rf_out, model and extracted layout
@@ -524,7 +523,7 @@ core's GDS. Figures 1 to 4 come from the ``model`` bench's run of
    Figure 1. One pulse at ``rf_out`` at tt with the ring at 4.3 GHz and a
    450 ps glitch, from the ``model`` bench. The model's pulse (dashed) is
    drawn over the pulse of the extracted layout. The model's -10 dB
-   bandwidth differs from the transistors' by |model-pending| %.
+   bandwidth differs from the transistors' by 1.9 %.
 
 .. figure:: plots/spectrum.png
    :alt: Random OOK power density at rf_out, model
@@ -532,9 +531,9 @@ core's GDS. Figures 1 to 4 come from the ``model`` bench's run of
    Figure 2. Power density of random OOK at 500 MHz (2^15 bits), short
    range, 4.3 GHz, 450 ps, at tt, in 1 MHz resolution with its lines and
    the glitch feedthrough, from the model. The dashed lines mark 2.0 GHz
-   and 15 dB under the peak. Below 2.0 GHz the density stays
-   |model-pending| dB under the peak at tt, and the worst corner and
-   setting give |model-pending| dB.
+   and 15 dB under the peak. Below 2.0 GHz the density stays 16.9 dB
+   under the peak at tt, with the line at 1.5 GHz highest, and the worst
+   corner and setting (ss_cold, 450 ps) give 15.0 dB.
 
 .. figure:: plots/carrier.png
    :alt: Carrier against ring_tune at four corners
@@ -667,17 +666,20 @@ figures that the transistor benches can't give within CI's time, which
 are the spectra of long random OOK trains, the envelope fit and the
 jitter estimate.
 
-The model treats the buffer as a square wave between table levels behind
-a table resistance, held at vss while the ring is stopped. The DC block,
-the clamp's resistance on ``gate_b(t)``, the switch's resistance on
-``gate(t)`` and the port network (2 nH, Q 15, 50 ohm) form one
-time-varying circuit, which is integrated from the ring's start. The
-switch's gate drive is taken from the lower of its two terminals. Because
-the integration starts with the ring, the pre-roll sets the DC block's
-voltage at the switch's opening as it does on the transistors. Glitch
-feedthrough is added from a table measured with the ring held. The tables
-come from runs of the extracted core and blocks that the ``model`` bench
-makes at the same corner.
+The model treats the buffer as a square wave between table levels, with
+its table duty, edges and first period, behind a pull-up resistance while
+high and a pull-down resistance while low, and held at vss while the ring
+is stopped. The DC block, the clamp's resistance on ``gate_b(t)``, the
+switch's resistance on ``gate(t)`` and the port network (2 nH, Q 15,
+50 ohm) form one time-varying circuit, which is integrated from the
+ring's start. Each gate drive is taken from the lower of the device's two
+terminals. Because the integration starts with the ring, the pre-roll
+sets the DC block's voltage at the switch's opening as it does on the
+transistors. The glitch feeds through the gate capacitance of the switch
+and the clamp, from tables against gate voltage. The tables come from
+runs of the extracted core, and of its switch, clamp, DC block and
+buffer output stage as drawn, that the ``model`` bench makes at the same
+corner (OUTGAP design notes, section 8).
 
 Pulses are formed for each preceding bit pattern, and random OOK trains of
 2^15 bits at 500 MHz give the spectrum at 1 MHz resolution with its
@@ -702,8 +704,9 @@ lines. The model gives the figures below at every corner.
      - 10% or less
      - model_agreement
    * - ``lowband_error_db``
-     - Energy below 2.0 GHz of the model against a transistor pulse pair
-       (a one after a zero and after a one)
+     - Density below 2.0 GHz under the peak, model against a transistor
+       pulse pair (a one after a zero and after a one), the worse of both
+       pulses at 450 and 600 ps
      - 3 dB or less
      - own row
    * - ``fit_error_pct``
@@ -719,7 +722,9 @@ The jitter is an estimate and is labelled as one wherever it is printed.
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the figure is the noise voltage from ``.noise`` on the
 delay line's timing node divided by that node's slew at the crossing. At
-tt the model gives |model-pending| fs.
+tt the estimate is 1106 fs at the 450 ps setting, of which 64% comes from
+the tune pin's 10 kohm source; the kit's ``rppd`` resistors were checked
+to make their 4kTR noise in ``.noise``.
 
 8 Verification status
 =====================
@@ -736,10 +741,13 @@ start-up rows and the function rows, also over 10 mismatch samples at tt.
 It met the energy row at tt, the standby row at ff_hot, and the project's
 own rows for switch input, leak, tune current, wake-up and rearm. The
 stretch rows for bandwidth and for the spread of the spectral peak were
-met. The drawn core passed DRC and LVS (section 6). The planted faults
-were caught: the divider's enable switch with its gate on vdd by the
-standby row, and the glitch NOR's pull-down drawn with its gate on
-``fire_b`` by LVS.
+met. On the behavioural model, the OOK rejection and the model agreement
+rows and the project's own row on the low-band error were met at every
+corner (section 7). The drawn core passed DRC and LVS (section 6). The
+planted faults were caught: the divider's enable switch with its gate on
+vdd by the standby row, the glitch NOR's stacks tied past their slope
+devices by the model's OOK rejection row, and the glitch NOR's pull-down
+drawn with its gate on ``fire_b`` by LVS.
 
 Outside CI, ``make crossings`` ran the glitch, tune, pulse and standby
 benches once on the extracted core at six crossing corners (ff at 0 C and
@@ -766,20 +774,6 @@ The items below are open, and no release is cut while one stands.
 
    * - Item
      - State
-   * - OOK rejection (``ook_rejection``)
-     - Not measured. The row is judged on the model, and the ``model``
-       bench does not run yet.
-   * - Model agreement (``model_agreement``)
-     - Not measured, for the same reason.
-   * - Behavioural model
-     - Not built yet: block tables, port network, envelope fit, OOK spectra
-       and jitter estimate, and with them the own row on the low-band error
-       (3 dB or less at every corner).
-   * - Planted model fault
-     - The planted circuit fault that must move a model figure comes with
-       the model.
-   * - Datasheet
-     - This draft. The model figures and figures 1 to 4 wait for the model.
    * - Finger-by-finger extraction
      - The rows are judged on Magic's extraction with the fingers joined
        (section 6). Magic's own netlist is simulated only by the standby

@@ -445,6 +445,21 @@ and the skipped first edge of each burst). The last round, run after the
 settled swing was taken over one carrier period and with one more test for
 it, caught all 40.
 
+Forty-seven one-line breaks of ``outgap/model.py`` and ``outgap/tables.py``
+were run against their unit tests in the same way. The first round caught
+34. Most of the misses came from one fault in the tests: ``pytest.approx``
+keeps an absolute tolerance of 1e-12 even when a relative one is given, so
+every comparison of a capacitance, a charge or an energy in farads,
+coulombs or joules passed whatever the value. Those comparisons now set
+no absolute tolerance (the same fault was mended in two older tests of
+the supply energy and the junction areas). Tests were added for the
+clamp's gate drive from its input side, the port's loss, the pull-up's
+use while the source is high, a glitch entry whose slot opens on the
+previous window's ``run_b`` rise, and a glitch table that does not
+shorten. The last round caught 46 of 47. The one left moves the envelope
+fit's first guess of tau to a tenth, from which the fit still converges
+to the same answer.
+
 7 Crossings
 ===========
 
@@ -527,3 +542,193 @@ no value there. That is a limit of the measurement's band and not of the
 ring. The residual step missed 30 mV at tt_cold and at ff_hot with slow
 passives, as at the locked corners (section 5.7). The switch's gate stress
 reaches 1.54 V at ff_cold, under the kit's 1.6 V.
+
+8 Behavioural model
+===================
+
+8.1 Form
+--------
+
+``outgap/model.py`` follows the circuit from the buffer to the port. The
+buffer's open-circuit output is a square wave between its table levels,
+with its table duty, edge times and first period, and at vss while the
+ring is stopped. It drives ``drive`` through a pull-up resistance while it
+is high and a pull-down resistance while it is low. The DC block, the
+clamp's conductance on ``gate_b(t)``, the switch's conductance on
+``gate(t)``, the node capacitances and the port (2 nH with its Q of 15
+loss, in parallel with 50 ohm) form one time-varying circuit,
+C x' + G(t, x) x = b(t), with x = (drive, switch input, rf_out, inductor
+current). Each gate drive is taken from the lower of the device's two
+terminals. Each gate also feeds its charge, from the table of its
+capacitance to the channel's terminals, into the switch input and
+rf_out. The circuit is integrated by the second-order backward
+difference in 0.5 ps steps, with the conductances taken at the last
+state, from rest before the first bit of a pattern.
+
+Pulses are formed for every pattern of three bits (the slot's own bit and
+the two before), so the DC block's charge and the inductor's current
+carry from bit to bit. A random OOK train of 2^15 bits from seed 1 at
+500 MHz is put together slot by slot from these pulses at 10 ps samples.
+Its spectrum is taken over the whole train, padded with silence to a
+whole number of microseconds, and summed into 1 MHz bands centred on
+whole megahertz, so that every line at a multiple of 500 MHz falls inside
+one band. ``ook_rejection_db`` is the highest band over the highest band
+under 2.0 GHz. It is taken with the glitch trimmed to 450 ps and to
+600 ps, and the worse of the two is the figure.
+
+8.2 Tables
+----------
+
+The ``model`` bench makes every table at its own corner from the
+extracted core, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and
+reads no other bench's results:
+
+* Devices: the switch, the clamp and the DC block as the extracted
+  netlist draws them (found by their nets). Conductance at 25 mV against
+  gate voltage, gate-to-channel capacitance against gate voltage, the
+  node capacitances at 4.3 GHz, and the wires of ``drive``, the switch
+  input and ``rf_out`` from the extracted netlist.
+* Ring rows: a burst of the core at five settings of ``ring_tune`` from
+  the floor to vdd, and rows at the 4.3 GHz setting until one lies within
+  0.3% of it. The buffer's output stage, as drawn, is then driven by the
+  burst's middle node, once open (frequency, duty, levels, edges, first
+  period, start and stop delays) and once loaded by the DC block and the
+  clamp held on, as in the pre-roll (pull-up and pull-down resistances
+  fitted to the loaded output).
+* Glitch widths: five settings of ``glitch_tune`` on the short range and
+  four on the long range, then a setting for 450 ps and one for 600 ps by
+  interpolation in the logarithm of the width, each checked by one more
+  run.
+* Glitch entries: ``gate``, ``gate_b`` and the edges of ``run_b`` of a
+  one after a zero and a one after a one, from the transistor pulse pair
+  at each trimmed setting. The same run gives the transistor pulses that
+  the model is held to.
+
+8.3 Agreement
+-------------
+
+The model is held to the transistors on two figures: the single-pulse
+-10 dB bandwidth (``bw_error_pct``, 10% or less) and the density below
+2 GHz under the peak of a one after a zero and a one after a one
+(``lowband_error_db``, 3 dB or less, the worse of both pulses at both
+glitch settings). Three attempts were needed.
+
+Attempt 1, at tt only: the buffer as its DC chord resistance a quarter
+supply from the rail (80 ohm), a square wave with sharp edges, one glitch
+entry a setting, and the feedthrough taken from ``rf_out`` of a run with
+``ring_tune`` at 0 V. The bandwidth error was 16% and the low-band error
+5.9 dB, on the one after a one: the delay line's recovery shortens a
+glitch that follows a one (449 against 426 ps at tt), which the single
+entry missed. The entries were split by the preceding bit and the edges
+taken from the buffer.
+
+Attempt 2, at the four corners: the low-band error was 2.1 to 2.7 dB at
+tt, ss_cold and ss_hot but 12.7 dB at ff_hot, and the bandwidth error 10
+to 40%. A single source resistance from the fundamental of the loaded
+output stage (158 to 202 ohm, twice the DC chord) gave bandwidth errors of
+0.9 to 28% and left ff_hot at 13.3 dB.
+
+Attempt 3 found three causes. (a) The run with ``ring_tune`` at 0 V did
+not hold the ring: its first edge is a rise through the carrier stage's
+PMOS, which ``ring_tune`` does not starve, so the feedthrough table
+carried a step of ``drive`` (120 mVpp at ff_hot against 11 mVpp at
+ss_cold) and the model counted it twice. The feedthrough now comes from
+the gate capacitance tables and the entries' gate waveforms. (b) The
+loaded output stage is not one resistance: the pull-down is 1.4 to 2.7
+times the pull-up, which moves the mean that the DC block charges to.
+The two are fitted to the output stage loaded as in the pre-roll. (c)
+The carrier's phase drifted from the gate's by 20 to 40 ps over the
+burst: at ff_hot the first period from the reset is 255 ps against
+232 ps later, and at ss_hot the 4.3 GHz setting, interpolated between
+rows 120 mV apart, ran at 4.36 GHz. The table now holds the first period,
+times the frequency on whole periods without the first and the last, and
+adds rows at the setting until one lies on 4.3 GHz.
+
+With these, every agreement figure is met (``model`` bench, extracted
+layout, the four corners):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ``bw_error_pct`` (%)
+     - 10 or less
+     - 1.9
+     - 5.8
+     - 4.1
+     - 3.9
+   * - ``lowband_error_db`` (dB)
+     - 3 or less
+     - 0.8
+     - 2.8
+     - 1.3
+     - 1.4
+   * - ``ook_rejection_db`` (dB)
+     - 15 or more
+     - 16.9
+     - 15.0
+     - 17.7
+     - 21.9
+   * - 450 ps, 600 ps rejection (dB)
+     -
+     - 16.9, 27.2
+     - 15.0, 26.9
+     - 17.7, 29.6
+     - 21.9, 22.8
+   * - ``fit_error_pct``, stretch (%)
+     -
+     - 36.2
+     - 30.7
+     - 35.7
+     - 37.0
+   * - ``jitter_fs``, estimate (fs)
+     -
+     - 1106
+     - 669
+     - 750
+     - 1601
+
+The OOK rejection is met with 0.03 dB to spare at ss_cold with the 450 ps
+glitch, which is the design's thinnest margin. With the 450 ps glitch
+the line at 1.5 GHz is the highest band under 2.0 GHz at every corner,
+and the peak is the line at 4.0, 4.5 or 5.0 GHz. The low-band agreement is
+also thinnest at ss_cold (2.8 dB, the 600 ps one after a zero, 22 dB
+under the peak). The envelope fit misses by 31 to 37% because the pulse
+is two carrier cycles with a sloped opening and a faster close, not a
+Gaussian; the row is a stretch row and has no limit.
+
+8.4 Jitter estimate
+-------------------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so ``jitter_fs`` is an estimate (``outgap/jitter.py``). A
+transient gives the trip level of the delay line's output stage on the
+tuned node ``s2``, the slew there and the ramp time T. A ``.noise`` run
+on a copy of the extracted core holds ``s2`` at the trip level through
+1 H, which is a short at DC and open at the noise frequencies, with
+``trigger`` low. The output spectrum is weighted by 4 sin^2(pi f T), which
+gives the noise that a ramp of duration T collects, and the root of its
+integral over the slew is the estimate. Before the estimate leaned on
+them, one ``rppd`` unit was checked in ``.noise`` against 4kTR: 1.00003
+at tt, 1.00004 at ss_cold and 1.00002 at ff_hot, so the kit's resistors
+make noise. The estimate is 0.67 to 1.6 ps at the 450 ps setting. At tt
+and ff_hot 64 and 72% of it comes from the tune pin's 10 kohm source,
+which reaches the starve gate unfiltered; a capacitor on ``glitch_tune``
+inside the core would remove that share. The estimate leaves out the
+start of the window (trigger, edge chain, ``fire_b``), supply noise and
+the DAC's own noise.
+
+8.5 Planted fault
+-----------------
+
+``tests/faults/glitch_slope_devices_bypassed.patch`` ties the glitch
+NOR's stacks straight to the rails, past both slope devices, in the
+schematic and in the drawing's device table. The gate's edges sharpen,
+and the model's OOK rejection at tt falls from 16.9 to 14.6 dB with the
+450 ps glitch (the ``model`` bench on the patched copy, extracted), so
+the ``ook_rejection`` row catches it.

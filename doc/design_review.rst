@@ -40,8 +40,9 @@ hold clears at each trigger fall.
      - The baseband step is removed at its source. The DC block charges to
        the carrier's mean through the clamp during a pre-roll before the
        switch opens (revision 3, R11). The row is judged at 450 and 600 ps.
-     - ``model.ook_rejection_db`` (model not built yet, pending) and the
-       project row ``pulse.leak_db``.
+     - ``model.ook_rejection_db`` at every corner, with the glitch trimmed
+       to 450 and 600 ps (design notes, section 8), and the project row
+       ``pulse.leak_db``.
    * - R2
      - After a 450 ps glitch at ff_hot the switch input swings to about
        -0.5 V with ``gate`` at vss and the switch conducts from its input
@@ -85,9 +86,11 @@ hold clears at each trigger fall.
        reads 10.2 dB where the circuit gives 11.5 to 21 dB.
      - Serious
      - The model solves buffer, DC block, clamp, switch and port as one
-       time-varying circuit.
-     - ``model.lowband_error_db`` and ``model.bw_error_pct`` (model not
-       built yet, pending).
+       time-varying circuit, with the switch's gate drive taken from its
+       lower terminal and pulses formed for each preceding bit pattern.
+     - ``model.lowband_error_db`` (own row, 3 dB or less) against a
+       transistor pulse pair and ``model.bw_error_pct`` at every corner
+       (design notes, section 8).
    * - R7
      - In standby with ``trigger`` low the delay line and NOR are
        undriven, and a mid-level line output would draw about 100 uA.

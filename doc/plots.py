@@ -192,6 +192,14 @@ def new_figure(columns=1):
     return figure, figure.subplots(1, columns, sharey=True)
 
 
+def finish(axes, title, xlabel, ylabel, place):
+    axes.set_title(title, fontsize=9)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc=place)
+
+
 def plot_pulse(models, run):
     pulse = models["tt"]["pulse"]
     figure, axes = new_figure()
@@ -200,13 +208,9 @@ def plot_pulse(models, run):
     error = models["tt"]["figures"]["bw_error_pct"]
     axes.plot(pulse["time_ns"], 1e3 * pulse["model_v"], color=COLOURS["tt"], linewidth=1.0,
               linestyle="--", label=f"model, -10 dB bandwidth error {error:.1f} %")
-    axes.set_title(f"Single pulse at 4.3 GHz, tt, ring_tune {pulse['ring_tune_v']:.3f} V, "
-                   f"glitch_tune {pulse['glitch_tune_v']:.3f} V\nmodel and extracted layout, {run}",
-                   fontsize=9)
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("rf_out into 50 ohm (mV)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="upper right")
+    finish(axes, f"Single pulse at 4.3 GHz, tt, ring_tune {pulse['ring_tune_v']:.3f} V, "
+           f"glitch_tune {pulse['glitch_tune_v']:.3f} V\nmodel and extracted layout, {run}",
+           "time (ns)", "rf_out into 50 ohm (mV)", "upper right")
     return figure
 
 
@@ -223,12 +227,9 @@ def plot_spectrum(models, run):
                  label=f"{REJECTION_DB} dB under the peak")
     axes.set_xlim(*SPAN_GHZ)
     axes.set_ylim(peak - 60, peak + 5)
-    axes.set_title(f"OOK density at 500 MHz, 4.3 GHz, {spectrum['glitch_ps']:.0f} ps glitch, tt, "
-                   f"rejection {rejection:.1f} dB\nmodel, 1 MHz resolution, {run}", fontsize=9)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("density (dBm/MHz)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="upper right")
+    finish(axes, f"OOK density at 500 MHz, 4.3 GHz, {spectrum['glitch_ps']:.0f} ps glitch, tt, "
+           f"rejection {rejection:.1f} dB\nmodel, 1 MHz resolution, {run}",
+           "frequency (GHz)", "density (dBm/MHz)", "upper right")
     return figure
 
 
@@ -240,12 +241,8 @@ def plot_carrier(models, run):
         order = np.argsort(ring["ring_tune_v"])
         axes.plot(ring["ring_tune_v"][order], ring["carrier_ghz"][order], marker=".",
                   color=COLOURS[corner], label=corner)
-    axes.set_title(f"Carrier against ring_tune at four corners\n"
-                   f"extracted layout, ring table, {run}", fontsize=9)
-    axes.set_xlabel("ring_tune (V)")
-    axes.set_ylabel("carrier (GHz)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="upper left")
+    finish(axes, f"Carrier against ring_tune at four corners\nextracted layout, ring table, {run}",
+           "ring_tune (V)", "carrier (GHz)", "upper left")
     return figure
 
 

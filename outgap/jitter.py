@@ -2,11 +2,10 @@
 # jitter.py    Glitch end jitter estimate from delay-line noise
 # ============================================================================
 import re
-import subprocess
 
 import numpy as np
 
-from outgap import measure
+from outgap import measure, spice
 from outgap.spice import FATAL, ROOT, Run, SimulationError, simulate, trigger_pwl
 from outgap.waveform import MeasurementError, column, read_table
 
@@ -155,16 +154,7 @@ def nodesets(path, level):
 
 def run_deck(folder, text):
     """Run one deck in its own folder; raise on a failure in its log."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=1800)
-    text = (folder / "run.log").read_text(errors="replace")
-    fatal = FATAL.search(text) or NOISE_FATAL.search(text)
-    if result.returncode != 0 or fatal:
-        reason = fatal.group(0).strip() if fatal else f"exit {result.returncode}"
-        raise SimulationError(f"{folder}/run.log: {reason}")
+    spice.run_deck(folder, text, checks=(FATAL, NOISE_FATAL))
 
 
 def read_spectrum(path):

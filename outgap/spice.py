@@ -112,22 +112,28 @@ wrdata {outfile} {probes}
 """
 
 
-def simulate(corner, run):
-    """Run one deck in the corner's folder and return its table."""
-    folder = corner.folder / run.name
+def run_deck(folder, text, checks=(FATAL,)):
+    """Run one deck in its own folder, raising on a failed run or on a line
+    of its log that a check finds."""
     folder.mkdir(parents=True, exist_ok=True)
-    outfile = folder / "waves.txt"
-    if outfile.exists():
-        outfile.unlink()
-    (folder / "run.sp").write_text(deck(corner, run, outfile))
+    (folder / "run.sp").write_text(text)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, timeout=1800)
-    text = (folder / "run.log").read_text(errors="replace")
-    fatal = FATAL.search(text)
-    if result.returncode != 0 or fatal:
-        reason = fatal.group(0) if fatal else f"exit {result.returncode}"
+    log_text = (folder / "run.log").read_text(errors="replace")
+    found = next((match for match in (check.search(log_text) for check in checks) if match), None)
+    if result.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit {result.returncode}"
         raise SimulationError(f"{folder}/run.log: {reason}")
+
+
+def simulate(corner, run):
+    """Run one deck in the corner's folder and return its table."""
+    folder = corner.folder / run.name
+    outfile = folder / "waves.txt"
+    if outfile.exists():
+        outfile.unlink()
+    run_deck(folder, deck(corner, run, outfile))
     try:
         return read_table(outfile)
     except MeasurementError as error:

@@ -2,16 +2,14 @@
 # tables.py    Model tables from core and device runs
 # ============================================================================
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
-
-from outgap import measure
 from scipy import optimize
 
+from outgap import measure
 from outgap.model import BIT_PERIOD, Carrier, Devices, Glitch, charge, source
-from outgap.spice import FATAL, SimulationError
+from outgap.spice import run_deck
 from outgap.waveform import MeasurementError, read_table
 
 LEAST_EDGES = 4
@@ -170,6 +168,20 @@ def glitch_entry(t, gate, gate_b, run_b, fall, glitch_tune, previous, vdd):
         raise MeasurementError("run_b never rises in the slot or soon after")
     return Glitch(glitch_tune, previous, grid, np.interp(grid, local, gate),
                   np.interp(grid, local, gate_b), float(run_falls[0]), float(run_rises[0]))
+
+
+def tune_for_width(widths, target):
+    """glitch_tune of a width, interpolated in the logarithm of the width
+    over the settings that gave one."""
+    volts = np.array(sorted(v for v, width in widths.items() if width is not None))
+    if volts.size < 2:
+        raise MeasurementError("fewer than two glitch settings with a width")
+    logs = np.log([widths[v] for v in volts])
+    if np.any(np.diff(logs) >= 0):
+        raise MeasurementError("the glitch does not shorten as glitch_tune rises")
+    if not logs[-1] <= np.log(target) <= logs[0]:
+        raise MeasurementError(f"{target * 1e12:.0f} ps lies outside the glitch table")
+    return round(float(np.interp(np.log(target), logs[::-1], volts[::-1])), 4)
 
 
 # ----------------------------------------------------------------------------
@@ -349,19 +361,6 @@ def coupling(text, first, second):
                     or (_nets_match(a, second) and _nets_match(b, first))):
                 total += _number(fields[3])
     return total
-
-
-def run_deck(folder, text):
-    """Run one deck in its own folder, raising on any ngspice failure."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=600)
-    log_text = (folder / "run.log").read_text(errors="replace")
-    fatal = FATAL.search(log_text)
-    if result.returncode != 0 or fatal:
-        raise SimulationError(f"{folder}/run.log: {fatal.group(0) if fatal else result.returncode}")
 
 
 def run_devices(corner):

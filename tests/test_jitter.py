@@ -111,7 +111,7 @@ def test_a_good_noise_table_reads(tmp_path):
     path.write_text(f" frequency onoise_spectrum\n{rows}\n")
     freq, psd = jitter.read_spectrum(path)
     assert freq.size == 21
-    assert psd == pytest.approx(np.full(21, 1e-16))
+    assert psd == pytest.approx(np.full(21, 1e-16), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text", [
@@ -166,10 +166,10 @@ def corner(tmp_path):
 
 
 def test_a_clean_noise_run_reads(corner, monkeypatch):
-    monkeypatch.setattr(jitter.subprocess, "run", stand_in("", WALKED, "", SWEPT))
+    monkeypatch.setattr(subprocess, "run", stand_in("", WALKED, "", SWEPT))
     freq, psd = jitter.s2_noise(corner, Pins(0.67, 0.9), 0.3)
     assert freq.size == 21
-    assert psd == pytest.approx(np.full(21, 1e-16))
+    assert psd == pytest.approx(np.full(21, 1e-16), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("walk_log, nodes, noise_log, table, reason", [
@@ -183,6 +183,6 @@ def test_a_clean_noise_run_reads(corner, monkeypatch):
     ("Error: DC Transfer Function: source is not in the circuit\n", WALKED, "", SWEPT, "Error"),
 ])
 def test_a_failed_noise_run_raises(corner, monkeypatch, walk_log, nodes, noise_log, table, reason):
-    monkeypatch.setattr(jitter.subprocess, "run", stand_in(walk_log, nodes, noise_log, table))
+    monkeypatch.setattr(subprocess, "run", stand_in(walk_log, nodes, noise_log, table))
     with pytest.raises(SimulationError, match=reason):
         jitter.s2_noise(corner, Pins(0.67, 0.9), 0.3)

@@ -419,7 +419,7 @@ def test_supply_energy_of_a_constant_draw():
     t = timeline(10e-9, 1e-11)
     volts = np.full_like(t, 1.2)
     amperes = np.full_like(t, -5e-3)
-    assert measure.supply_energy(t, volts, amperes, 2e-9, 4e-9) == pytest.approx(12e-12, rel=1e-3)
+    assert measure.supply_energy(t, volts, amperes, 2e-9, 4e-9) == pytest.approx(12e-12, rel=1e-3, abs=0)
     with pytest.raises(MeasurementError):
         measure.supply_energy(t, volts, amperes, 2e-9, 20e-9)
 

@@ -95,8 +95,41 @@ def test_gate_feeds_through_its_capacitance():
     gate = np.clip((time - 0.2e-9) / 50e-12, 0, 1)
     states = model.respond(time, np.zeros(time.size), 10.0, gate, np.zeros(time.size),
                            devices, port, step)
-    assert np.sum(states[:, 2]) * step == pytest.approx(50 * 10e-15, rel=0.02)
-    assert states[-1, 1] == pytest.approx(10e-15 / (1e-12 + 1e-15), rel=0.01)
+    assert np.sum(states[:, 2]) * step == pytest.approx(50 * 10e-15, rel=0.02, abs=0)
+    assert states[-1, 1] == pytest.approx(10e-15 / (1e-12 + 1e-15), rel=0.01, abs=0)
+
+
+def test_clamp_conducts_from_its_input_side():
+    """With gate_b at vss and the switch input pulled below vss, the clamp
+    turns on from the input side and holds the input near -0.4 V."""
+    devices = model.Devices(1e-12, 1e-15, 1e-15, 1e-15, gate_volts=np.array([0.0, 0.4, 0.41, 2.0]),
+                            switch=np.zeros(4), clamp=np.array([0.0, 0.0, 0.05, 0.05]),
+                            **no_gate_caps())
+    port = model.Port(2e-9, 15, 4.3e9, 50)
+    step = 0.5e-12
+    time = np.arange(0, 2e-9, step)
+    volts = np.where(time < 0.5e-9, 0.0, -1.0)
+    states = model.respond(time, volts, 10.0, np.zeros(time.size), np.zeros(time.size),
+                           devices, port, step)
+    assert states[-1, 1] == pytest.approx(-0.4, abs=0.02)
+
+
+def test_port_loss_sets_the_inductor_decay():
+    """After a gate step the inductor's current decays through its loss and
+    the 50 ohm port: L / (R + 50) with Q = 1 at 4.3 GHz is 19.2 ps."""
+    devices = model.Devices(1e-12, 1e-15, 1e-15, 1e-15, gate_volts=np.array([0.0, 2.0]),
+                            switch=np.zeros(2), clamp=np.zeros(2), **no_gate_caps(10e-15))
+    port = model.Port(2e-9, 1, 4.3e9, 50)
+    assert port.loss == pytest.approx(2 * np.pi * 4.3e9 * 2e-9)
+    step = 0.1e-12
+    time = np.arange(0, 0.6e-9, step)
+    gate = np.clip((time - 0.1e-9) / 10e-12, 0, 1)
+    states = model.respond(time, np.zeros(time.size), 10.0, gate, np.zeros(time.size),
+                           devices, port, step)
+    current = states[:, 3]
+    early, late = np.searchsorted(time, 0.25e-9), np.searchsorted(time, 0.35e-9)
+    decay = 0.1e-9 / np.log(current[early] / current[late])
+    assert decay == pytest.approx(2e-9 / (port.loss + 50), rel=0.03, abs=0)
 
 
 def test_switch_conducts_from_its_input_side():
@@ -312,3 +345,52 @@ def test_devices_refuse_a_missing_value():
     with pytest.raises(MeasurementError):
         model.Devices(1e-12, 1e-15, 1e-15, 1e-15, np.zeros(3), np.zeros(2), np.zeros(3),
                       **no_gate_caps())
+
+
+# ----------------------------------------------------------------------------
+# Patterns
+# ----------------------------------------------------------------------------
+def pattern_parts():
+    carrier = model.Carrier(4.3e9, 0.5, 1.2, 0.0, 60e-12, 40e-12, 20e-12, 20e-12,
+                            1 / 4.3e9, 100.0, 100.0)
+    devices = model.Devices(1e-12, 1e-15, 1e-15, 1e-15, gate_volts=np.array([0.0, 0.4, 1.2]),
+                            switch=np.array([0.0, 0.0, 0.05]), clamp=np.array([0.0, 0.0, 0.05]),
+                            **no_gate_caps())
+    time = np.arange(0, 2.3e-9, 1e-12)
+
+    def entry(previous, opening):
+        gate = 1.2 * ((time > opening) & (time < opening + 0.45e-9))
+        return model.Glitch(0.9, previous, time, gate, 1.2 - gate, 0.1e-9, 1.3e-9)
+
+    glitches = model.GlitchTable([entry(0, 0.6e-9), entry(1, 0.7e-9)])
+    return carrier, glitches, devices, model.Port(2e-9, 15, 4.3e9, 50)
+
+
+def test_segments_follow_the_pattern_and_the_preceding_bit():
+    carrier, glitches, devices, port = pattern_parts()
+    rows = model.segments(carrier, glitches, 0.9, devices, port, step=2e-12)
+    time = np.arange(rows.shape[1]) * model.SAMPLE
+    energy = np.sum(rows ** 2, axis=1)
+    assert energy[0] == 0 and energy[2] < 1e-3 * energy[1]
+    assert energy[1] > 0 and energy[3] > 0
+    assert np.max(np.abs(rows[1] - rows[5])) < 1e-3 * np.max(np.abs(rows[1]))
+    assert np.max(np.abs(rows[3] - rows[7])) < 1e-3 * np.max(np.abs(rows[3]))
+    after_zero = time[np.argmax(np.abs(rows[1]) > 0.01)]
+    after_one = time[np.argmax(np.abs(rows[3]) > 0.01)]
+    assert after_zero == pytest.approx(0.6e-9, abs=30e-12)
+    assert after_one == pytest.approx(0.7e-9, abs=30e-12)
+
+
+def test_pattern_uses_the_pull_up_while_the_source_is_high():
+    carrier, glitches, devices, port = pattern_parts()
+    carrier.pull_up, carrier.pull_down = 50.0, 500.0
+    time, states = model.pattern_response([1], carrier, glitches, 0.9, devices, port, step=2e-12)
+    assert states[:, 0].max() > 0.6
+
+
+def test_pattern_drive_is_held_at_vss_between_bursts():
+    carrier, glitches, devices, port = pattern_parts()
+    time, states = model.pattern_response([1, 0], carrier, glitches, 0.9, devices, port, step=2e-12)
+    assert np.all(states[time < 0.1e-9 + 60e-12 - 11e-12, 0] == 0)
+    assert states[np.searchsorted(time, 0.3e-9), 0] > 0.1
+    assert abs(states[-1, 0]) < 1e-3

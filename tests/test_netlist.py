@@ -38,8 +38,8 @@ def test_parallel_fingers_become_one_device():
     assert float(nmos["w"]) == pytest.approx(6e-6)
     assert nmos["ng"] == "3"
     # the finger drawn the other way round gives its source area to out
-    assert float(nmos["ad"]) == pytest.approx(0.38e-12 * 3)
-    assert float(nmos["as"]) == pytest.approx(0.57e-12 * 3)
+    assert float(nmos["ad"]) == pytest.approx(0.38e-12 * 3, rel=1e-6, abs=0)
+    assert float(nmos["as"]) == pytest.approx(0.57e-12 * 3, rel=1e-6, abs=0)
     assert float(nmos["pd"]) == pytest.approx(2.38e-6 * 3)
 
 

@@ -76,7 +76,7 @@ def test_ring_row_duty_of_a_short_high():
 
 
 def test_ring_row_needs_four_edges():
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="carrier edges"):
         tables.ring_row(*ring_signals(run_rise=1.6e-9, forced_low=1.64e-9), VDD)
 
 
@@ -127,9 +127,39 @@ def test_glitch_entry_from_the_trigger_fall():
     assert entry.glitch_tune == 0.9
 
 
+def test_glitch_entry_skips_the_previous_window_s_end():
+    """run_b rises just after the trigger falls, as the previous window
+    closes at ss_hot, and then falls and rises for this slot."""
+    t, gate, gate_b, run_b = glitch_signals()
+    run_b = VDD * (edge(t, 0.9e-9, False) + edge(t, 1.005e-9, True) - 1
+                   + edge(t, 1.15e-9, False) + edge(t, 2.4e-9, True))
+    entry = tables.glitch_entry(t, gate, gate_b, run_b, 1e-9, 0.9, 0, VDD)
+    assert entry.run_b_fall == pytest.approx(0.15e-9, rel=0, abs=1e-12)
+    assert entry.run_b_rise == pytest.approx(1.4e-9, rel=0, abs=1e-12)
+
+
 def test_glitch_entry_needs_a_whole_slot():
     with pytest.raises(MeasurementError):
         tables.glitch_entry(*glitch_signals(stop=2.5e-9), 1e-9, 0.9, 0, VDD)
+
+
+def test_tune_for_width_in_the_logarithm():
+    """Widths halve every 0.2 V, so 450 ps sits at the geometric point."""
+    widths = {0.6: None, 0.7: 1200e-12, 0.9: 600e-12, 1.1: 300e-12}
+    expected = 0.7 + 0.2 * np.log(1200 / 450) / np.log(2)
+    assert tables.tune_for_width(widths, 450e-12) == pytest.approx(expected, abs=1e-4)
+    assert tables.tune_for_width(widths, 600e-12) == pytest.approx(0.9, abs=1e-4)
+
+
+@pytest.mark.parametrize("widths, target", [
+    ({0.7: 300e-12, 0.9: 600e-12}, 450e-12),
+    ({0.7: 900e-12, 0.8: 300e-12, 0.9: 400e-12}, 600e-12),
+    ({0.7: 600e-12, 0.9: 300e-12}, 700e-12),
+    ({0.7: 600e-12, 0.9: None}, 450e-12),
+])
+def test_tune_for_width_refuses(widths, target):
+    with pytest.raises(MeasurementError):
+        tables.tune_for_width(widths, target)
 
 
 # ----------------------------------------------------------------------------
@@ -171,9 +201,9 @@ def test_find_device_wants_exactly_one():
 
 def test_wire_capacitance():
     nets = ("drive", "sw_in", "rf_out")
-    assert tables.wire_capacitance(NETLIST, "drive", nets) == pytest.approx(10e-15)
-    assert tables.wire_capacitance(NETLIST, "sw_in", nets) == pytest.approx(3e-15)
-    assert tables.coupling(NETLIST, "drive", "sw_in") == pytest.approx(2e-15)
+    assert tables.wire_capacitance(NETLIST, "drive", nets) == pytest.approx(10e-15, rel=1e-4, abs=0)
+    assert tables.wire_capacitance(NETLIST, "sw_in", nets) == pytest.approx(3e-15, rel=1e-6, abs=0)
+    assert tables.coupling(NETLIST, "drive", "sw_in") == pytest.approx(2e-15, rel=1e-6, abs=0)
 
 
 def write_results(folder, ac=True, dc=True, output=True, gate_caps=True):
@@ -200,16 +230,16 @@ def write_results(folder, ac=True, dc=True, output=True, gate_caps=True):
 def test_read_devices(tmp_path):
     devices = tables.read_devices(write_results(tmp_path), NETLIST)
     omega = 2 * np.pi * tables.TABLE_FREQUENCY
-    assert devices.block == pytest.approx(2.7e-2 / omega + 2e-15)
-    assert devices.drive_cap == pytest.approx(10e-15)
-    assert devices.input_cap == pytest.approx(8.1e-4 / omega + 3e-15)
-    assert devices.output_cap == pytest.approx(2.7e-4 / omega)
+    assert devices.block == pytest.approx(2.7e-2 / omega + 2e-15, rel=1e-6, abs=0)
+    assert devices.drive_cap == pytest.approx(10e-15, rel=1e-4, abs=0)
+    assert devices.input_cap == pytest.approx(8.1e-4 / omega + 3e-15, rel=1e-6, abs=0)
+    assert devices.output_cap == pytest.approx(2.7e-4 / omega, rel=1e-6, abs=0)
     assert devices.conductance(devices.switch, 1.0) == pytest.approx(0.03)
     assert devices.conductance(devices.clamp, 0.5) == pytest.approx(0.01)
-    assert devices.switch_input_cap[1] == pytest.approx(10e-15)
-    assert devices.switch_output_cap[1] == pytest.approx(12e-15)
-    assert devices.clamp_cap[2] == pytest.approx(8e-15)
-    assert devices.gate_charge(devices.switch_output_cap, 1.2) == pytest.approx(12e-15 * 1.2)
+    assert devices.switch_input_cap[1] == pytest.approx(10e-15, rel=1e-4, abs=0)
+    assert devices.switch_output_cap[1] == pytest.approx(12e-15, rel=1e-4, abs=0)
+    assert devices.clamp_cap[2] == pytest.approx(8e-15, rel=1e-4, abs=0)
+    assert devices.gate_charge(devices.switch_output_cap, 1.2) == pytest.approx(12e-15 * 1.2, rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("missing", ["ac", "dc", "output", "gate_caps"])

@@ -43,7 +43,7 @@ The conditions below are set once in `benches/conditions.spice`, which every ben
 
 ## 3 Results
 
-The figures below come from the clean-clone run of `.ci/run` of 2026-12-22 (`signoff run signoff/outgap.toml`), over the four locked corners. Every figure is from the extracted layout: Magic's extraction of the drawn core with the fingers of each transistor joined (`make extract`), joining wires and decoupling included. The verdict of that run is SIGNOFF OPEN, not a sign-off: the model rows have no bench yet and the own row on the residual step is unmet, and each is in `signoff/pending` with its reason. The low tune figures are taken at the lowest ring tune whose carrier is valid, which is the 0.475 V floor at ff_hot.
+The figures below come from the clean-clone run of `.ci/run` of 2026-12-22 that carried the behavioural model (`signoff run signoff/outgap.toml`), over the four locked corners. The transistor figures are from the extracted layout: Magic's extraction of the drawn core with the fingers of each transistor joined (`make extract`), joining wires and decoupling included. The model figures are from the behavioural model, whose tables the `model` bench makes from the same extracted core at each corner (design notes, section 8). The verdict of that run is SIGNOFF OPEN, not a sign-off: the own row on the residual step is unmet, and it is in `signoff/pending` with its reason. The datasheet, `doc/datasheet.rst`, gathers these figures with the pins, conditions, curves and the drawn core. The low tune figures are taken at the lowest ring tune whose carrier is valid, which is the 0.475 V floor at ff_hot.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -69,8 +69,13 @@ The figures below come from the clean-clone run of `.ci/run` of 2026-12-22 (`sig
 | wake, own (errors) | 0 | 0 | 0 | 0 | 0 | standby |
 | rearm, own (ps) | 150 or less | 76 | 124 | 147 | 56 | rearm |
 | gate stress, printed (V) | kit rating 1.6 | 1.41 | 1.18 | 1.25 | 1.50 | pulse |
+| ook_rejection, model (dB) | 15 or more | 16.9 | 15.0 | 17.7 | 21.9 | model |
+| model_agreement, bandwidth error (%) | 10 or less | 1.9 | 5.8 | 4.1 | 3.9 | model |
+| lowband, own, model against transistors (dB) | 3 or less | 0.8 | 2.8 | 1.3 | 1.4 | model |
+| envelope_fit, stretch, model (%) | none | 36.2 | 30.7 | 35.7 | 37.0 | model |
+| jitter_estimate, stretch, estimate from .noise (fs) | none | 1106 | 669 | 750 | 1601 | model |
 
-The stretch row peak_sigma reads 0.0138 (sigma over mean of the spectral peak, 30 mismatch samples at tt, limit 0.03). The drawn core measures 43,227 um2. The drawn configuration `signoff/outgap_drawn.toml` passes DRC with no error, matches LVS and holds the standby current of Magic's own extraction (1.38 uA at ff_hot, `idle` deck). The model rows (ook_rejection, model_agreement) wait for the behavioural model.
+The stretch row peak_sigma reads 0.0138 (sigma over mean of the spectral peak, 30 mismatch samples at tt, limit 0.03). The drawn core measures 43,227 um2. The drawn configuration `signoff/outgap_drawn.toml` passes DRC with no error, matches LVS and holds the standby current of Magic's own extraction (1.38 uA at ff_hot, `idle` deck). The OOK rejection is the worse of the 450 and 600 ps glitch settings, and it is met with 0.03 dB to spare at ss_cold (450 ps), the thinnest margin of the design. The jitter figure is an estimate from `.noise` on the delay line's timing node over its slew, because ngspice has no periodic noise analysis (design notes, section 8.4). The planted circuit fault on the glitch NOR's slope devices moves the model's OOK rejection at tt from 16.9 to 14.6 dB and is caught by the ook_rejection row.
 
 The time of each bench at tt on one core is listed below, taken from the first to the last file of its run folder. The extracted figures are from the same clean-clone run, and the schematic ones from one `signoff sim --schematic` call at tt with all nine benches on 8 cores. The whole run of `.ci/run` took 13.5 minutes on 8 cores and 82 CPU-minutes.
 
@@ -85,6 +90,7 @@ The time of each bench at tt on one core is listed below, taken from the first t
 | glitch | 0.6 | 0.5 |
 | standby | 1.2 | 1.3 |
 | spread (one sample) | 0.13 | 0.18 |
+| model | 4.1 | not run |
 
 ## 4 Use
 
@@ -95,11 +101,11 @@ make pulse     # installs the Python package, draws and extracts the core, runs 
 make test      # draws the core, runs the unit tests, then signoff run on every configuration, then the open items
 ```
 
-`make pulse` prints the pulse figures and the rows they meet or miss, and exits non-zero while one of them is missed (the residual step at tt, see section 3). `make sim BENCH=tune CORNER=ss_hot` runs any bench at any corner while designing. `make crossings` runs the block benches at the crossing corners, outside CI. A block testbench runs with `python3 benches/block.py benches/ring_block.sp --corner ss_hot`.
+`make pulse` prints the pulse figures and the rows they meet or miss, and exits non-zero while one of them is missed (the residual step at tt, see section 3). `make sim BENCH=tune CORNER=ss_hot` runs any bench at any corner while designing. `make crossings` runs the block benches at the crossing corners, outside CI. `make plots` draws the datasheet's plots in `doc/plots/` from the `model` bench's results of the last `make test` and from the drawn core. A block testbench runs with `python3 benches/block.py benches/ring_block.sp --corner ss_hot`.
 
 ## 5 Tools
 
-The project needs the following tools on PATH: ngspice (45), the `signoff` sign-off command, GNU make and Python 3.11 or newer with KLayout's Python module. `signoff` simulates every bench of `signoff/outgap.toml` at the locked corners and the mismatch samples and holds each figure to its row. It also runs DRC, LVS and extraction of the drawn core (`signoff/outgap_drawn.toml`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which `make test` prints after the run. The Python package `outgap` (measurements and trim searches) needs numpy and scipy, and the drawing script needs the `klayout` package. `make setup` installs them with pytest.
+The project needs the following tools on PATH: ngspice (45), the `signoff` sign-off command, GNU make and Python 3.11 or newer with KLayout's Python module. `signoff` simulates every bench of `signoff/outgap.toml` at the locked corners and the mismatch samples and holds each figure to its row. It also runs DRC, LVS and extraction of the drawn core (`signoff/outgap_drawn.toml`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which `make test` prints after the run. The Python package `outgap` (measurements, trim searches and the behavioural model) needs numpy and scipy, and the drawing script needs the `klayout` package. `make setup` installs them with pytest. The plot script `doc/plots.py` also needs matplotlib, which `make plots` installs.
 
 ## 6 Layout of the repository
 
@@ -108,7 +114,7 @@ The project needs the following tools on PATH: ngspice (45), the `signoff` sign-
 | cells/ | One block a file, and `outgap.spice`, the core |
 | layout/ | The drawing script of the core |
 | benches/ | ngspice decks, command benches (trim searches), block testbenches and the shared conditions |
-| outgap/ | Measurements and trim searches |
+| outgap/ | Measurements, trim searches, the behavioural model and its tables, the jitter estimate |
 | tests/ | Unit tests, and planted faults in tests/faults |
 | signoff/ | Sign-off configurations, the locked limits copy and the pending list |
-| doc/ | Design review record and design notes |
+| doc/ | Datasheet and its plots (with their generator, `doc/plots.py`), design review record and design notes |
