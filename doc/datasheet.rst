@@ -745,9 +745,12 @@ met. On the behavioural model, the OOK rejection and the model agreement
 rows and the project's own row on the low-band error were met at every
 corner (section 7). The drawn core passed DRC and LVS (section 6). The
 planted faults were caught: the divider's enable switch with its gate on
-vdd by the standby row, the glitch NOR's stacks tied past their slope
-devices by the model's OOK rejection row, and the glitch NOR's pull-down
-drawn with its gate on ``fire_b`` by LVS.
+vdd by the standby row, the glitch NOR's pull-down pair with its sources
+past its slope device by the model's OOK rejection row, and the glitch
+NOR's pull-down drawn with its gate on ``fire_b`` by LVS. One planted
+fault was not caught: with both of the NOR's slope devices bypassed, the
+model bench finds no 450 ps setting at ss_cold and ss_hot and gives no
+value there, so the fault stays open (section 8.2).
 
 Outside CI, ``make crossings`` ran the glitch, tune, pulse and standby
 benches once on the extracted core at six crossing corners (ff at 0 C and
@@ -774,6 +777,10 @@ The items below are open, and no release is cut while one stands.
 
    * - Item
      - State
+   * - Planted fault with both slope devices bypassed
+     - Not caught. The model's OOK rejection falls to 14.6 dB at tt, but at
+       ss_cold and ss_hot the shortest glitch exceeds 450 ps, so the row
+       has no value there (OUTGAP design notes, section 8.5).
    * - Finger-by-finger extraction
      - The rows are judged on Magic's extraction with the fingers joined
        (section 6). Magic's own netlist is simulated only by the standby

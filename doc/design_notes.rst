@@ -723,12 +723,27 @@ inside the core would remove that share. The estimate leaves out the
 start of the window (trigger, edge chain, ``fire_b``), supply noise and
 the DAC's own noise.
 
-8.5 Planted fault
------------------
+8.5 Planted faults
+------------------
 
-``tests/faults/glitch_slope_devices_bypassed.patch`` ties the glitch
-NOR's stacks straight to the rails, past both slope devices, in the
-schematic and in the drawing's device table. The gate's edges sharpen,
-and the model's OOK rejection at tt falls from 16.9 to 14.6 dB with the
-450 ps glitch (the ``model`` bench on the patched copy, extracted), so
-the ``ook_rejection`` row catches it.
+Two circuit faults are aimed at the model's OOK rejection row. Each is a
+patch applied to a copy, in the schematic and in the drawing's device
+table, and is extracted before the row runs.
+
+``glitch_slope_devices_bypassed`` ties both of the glitch NOR's stacks
+straight to the rails, past their slope devices. At tt the model's OOK
+rejection fell from 16.9 to 14.6 dB with the 450 ps glitch. At ss_cold and
+ss_hot the sharper gate makes the shortest short-range glitch longer than
+450 ps, so the ``model`` bench finds no 450 ps setting there and gives no
+value, and signoff does not count a fault whose row gives no value as
+caught. The fault stays in the configuration as a listed miss in
+``signoff/pending``.
+
+``glitch_pull_down_past_slope`` puts the sources of the NOR's pull-down
+pair on vss instead of on its slope device, so ``gate`` closes the switch
+with a sharp edge. The ``model`` bench gives a value at every corner on
+the patched copy: the OOK rejection with the 450 ps glitch reads 19.9,
+14.4, 18.8 and 22.6 dB at tt, ss_cold, ss_hot and ff_hot, so the row
+fails at ss_cold, where the circuit reads 15.0 dB. The sharp closing adds
+low-band energy where the glitch is slowest (ss_cold) and, by ending the
+pulse sooner, removes some at tt.

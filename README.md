@@ -75,7 +75,7 @@ The figures below come from the clean-clone run of `.ci/run` of 2026-12-22 that 
 | envelope_fit, stretch, model (%) | none | 36.2 | 30.7 | 35.7 | 37.0 | model |
 | jitter_estimate, stretch, estimate from .noise (fs) | none | 1106 | 669 | 750 | 1601 | model |
 
-The stretch row peak_sigma reads 0.0138 (sigma over mean of the spectral peak, 30 mismatch samples at tt, limit 0.03). The drawn core measures 43,227 um2. The drawn configuration `signoff/outgap_drawn.toml` passes DRC with no error, matches LVS and holds the standby current of Magic's own extraction (1.38 uA at ff_hot, `idle` deck). The OOK rejection is the worse of the 450 and 600 ps glitch settings, and it is met with 0.03 dB to spare at ss_cold (450 ps), the thinnest margin of the design. The jitter figure is an estimate from `.noise` on the delay line's timing node over its slew, because ngspice has no periodic noise analysis (design notes, section 8.4). The planted circuit fault on the glitch NOR's slope devices moves the model's OOK rejection at tt from 16.9 to 14.6 dB and is caught by the ook_rejection row.
+The stretch row peak_sigma reads 0.0138 (sigma over mean of the spectral peak, 30 mismatch samples at tt, limit 0.03). The drawn core measures 43,227 um2. The drawn configuration `signoff/outgap_drawn.toml` passes DRC with no error, matches LVS and holds the standby current of Magic's own extraction (1.38 uA at ff_hot, `idle` deck). The OOK rejection is the worse of the 450 and 600 ps glitch settings, and it is met with 0.03 dB to spare at ss_cold (450 ps), the thinnest margin of the design. The jitter figure is an estimate from `.noise` on the delay line's timing node over its slew, because ngspice has no periodic noise analysis (design notes, section 8.4). Two planted circuit faults aim at the model's OOK rejection. With the glitch NOR's pull-down pair past its slope device the row reads 14.4 dB at ss_cold and the fault is caught. With both slope devices bypassed the row falls to 14.6 dB at tt, but the shortest glitch exceeds 450 ps at ss_cold and ss_hot, so the model bench gives no value there and signoff does not count the fault as caught; it stays as a listed miss in `signoff/pending` (design notes, section 8.5).
 
 The time of each bench at tt on one core is listed below, taken from the first to the last file of its run folder. The extracted figures are from the same clean-clone run, and the schematic ones from one `signoff sim --schematic` call at tt with all nine benches on 8 cores. The whole run of `.ci/run` took 13.5 minutes on 8 cores and 82 CPU-minutes.
 
