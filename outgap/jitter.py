@@ -2,6 +2,7 @@
 # jitter.py    Glitch end jitter estimate from delay-line noise
 # ============================================================================
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -124,9 +125,10 @@ def walk_deck(corner, pins, netlist, level, nodefile):
     the sweep follows the solution."""
     step = level / max(1, np.ceil(level / WALK_STEP))
 
-    # rounding in the sweep can drop a last point that sits on its stop
+    # rounding in the sweep can drop a last point that sits on its stop, and
+    # wrnodev lowers the case of its path, so it writes into the run folder
     return held_deck(corner, pins, netlist, "", f"""dc v.xcore.vhold 0 {level + step / 2:.6e} {step:.6e}
-wrnodev {nodefile}""")
+wrnodev {Path(nodefile).name}""")
 
 
 def noise_deck(corner, pins, netlist, nodesets, outfile, sweep=SWEEP):

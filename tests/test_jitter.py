@@ -186,3 +186,13 @@ def test_a_failed_noise_run_raises(corner, monkeypatch, walk_log, nodes, noise_l
     monkeypatch.setattr(subprocess, "run", stand_in(walk_log, nodes, noise_log, table))
     with pytest.raises(SimulationError, match=reason):
         jitter.s2_noise(corner, Pins(0.67, 0.9), 0.3)
+
+
+def test_the_walk_writes_its_nodes_into_its_own_folder(corner):
+    """wrnodev lowers the case of a path, so the walk names a bare file in
+    the folder that the run starts in."""
+    folder = corner.folder / "Walk_With_Capitals"
+    deck = jitter.walk_deck(corner, Pins(0.67, 0.9), folder / "held.spice", 0.3,
+                            folder / "nodes.spice")
+    assert "wrnodev nodes.spice" in deck
+    assert "Walk_With_Capitals/nodes.spice" not in deck
