@@ -564,7 +564,7 @@ vss on Metal5, each with a bus along the top and the bottom of the core,
 joined by vertical straps. Of the four 5 pF decoupling capacitors, one
 lies below the ring, two over the edge chain and one beside the bias.
 
-The core measures 43,227 um2, a bounding box of 214.6 um by 201.5 um
+The core measures 43,227 um2, a bounding box of 214.58 um by 201.45 um
 (``outgap.area_um2`` in the clean-clone run of 2026-12-22). In the GDS's
 own coordinates the box runs from (-11.24, -64.23) to (203.34, 137.22) um.
 

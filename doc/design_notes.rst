@@ -315,7 +315,7 @@ inverters of all stages in one central row pair and each 1536 um starve
 folded into 16 parts over 8 row pairs. The buffer abuts the ring's centre
 rows and the attenuator abuts the buffer. The wiring of n1, n2 and
 ``carrier`` is 9.0 to 9.5 fF and that of ``run_b`` 40.5 fF. The core is
-214.6 um by 201.5 um.
+214.58 um by 201.45 um.
 
 The drawing failures met, each with its fix, were: capacitor plate taps
 read before the capacitors were placed (read when the tracks are drawn),

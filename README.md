@@ -77,20 +77,20 @@ The figures below come from the clean-clone run of `.ci/run` of 2026-12-22 that 
 
 The stretch row peak_sigma reads 0.0138 (sigma over mean of the spectral peak, 30 mismatch samples at tt, limit 0.03). The drawn core measures 43,227 um2. The drawn configuration `signoff/outgap_drawn.toml` passes DRC with no error, matches LVS and holds the standby current of Magic's own extraction (1.38 uA at ff_hot, `idle` deck). The OOK rejection is the worse of the 450 and 600 ps glitch settings, and it is met with 0.03 dB to spare at ss_cold (450 ps), the thinnest margin of the design. The jitter figure is an estimate from `.noise` on the delay line's timing node over its slew, because ngspice has no periodic noise analysis (design notes, section 8.4). Two planted circuit faults aim at the model's OOK rejection. With the glitch NOR's pull-down pair past its slope device the row reads 14.4 dB at ss_cold and the fault is caught. With both slope devices bypassed the row falls to 14.6 dB at tt, but the shortest glitch exceeds 450 ps at ss_cold and ss_hot, so the model bench gives no value there and signoff does not count the fault as caught; it stays as a listed miss in `signoff/pending` (design notes, section 8.5).
 
-The time of each bench at tt on one core is listed below, taken from the first to the last file of its run folder. The extracted figures are from the same clean-clone run, and the schematic ones from one `signoff sim --schematic` call at tt with all nine benches on 8 cores. The whole run of `.ci/run` took 13.5 minutes on 8 cores and 82 CPU-minutes.
+The time of each bench at tt on one core is listed below, taken from the first to the last file of its run folder. The extracted figures are from the same clean-clone run, and the schematic ones from an earlier `signoff sim --schematic` call at tt with the first nine benches on 8 cores; the model bench was not run on the schematic. The whole run of `.ci/run` took 21.2 minutes on 8 cores and 122 CPU-minutes (user and system time), of which the three circuit faults took 7.8 minutes of wall time.
 
 | Bench | Extracted (min) | Schematic (min) |
 |---|---|---|
 | pulse | 2.6 | 2.6 |
-| tune | 3.1 | 2.8 |
-| startup | 2.7 | 2.6 |
-| energy | 2.0 | 1.8 |
-| bandwidth | 1.6 | 1.7 |
-| rearm | 1.9 | 2.0 |
+| tune | 2.7 | 2.8 |
+| startup | 2.5 | 2.6 |
+| energy | 1.8 | 1.8 |
+| bandwidth | 1.8 | 1.7 |
+| rearm | 2.1 | 2.0 |
 | glitch | 0.6 | 0.5 |
-| standby | 1.2 | 1.3 |
-| spread (one sample) | 0.13 | 0.18 |
-| model | 4.1 | not run |
+| standby | 1.3 | 1.3 |
+| spread (one sample) | 0.16 | 0.18 |
+| model | 3.2 | not run |
 
 ## 4 Use
 
