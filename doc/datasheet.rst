@@ -213,8 +213,8 @@ figures come from the clean-clone run of ``.ci/run`` of 2026-12-22
 (``signoff run signoff/outgap.toml``) on the extracted layout, which is
 Magic's extraction of the drawn core with the fingers of each transistor
 joined (``make extract``), wiring and decoupling included. The model
-figures will come from the ``model`` bench at the same corners and are
-not measured yet. "Own" marks a row that the project adds to the specification's,
+figures come from the ``model`` bench in the same run, which makes the
+model's tables from that extracted core at each corner (section 7). "Own" marks a row that the project adds to the specification's,
 "stretch" a row that is printed and gates nothing, and a dash a corner at
 which the row is not set and was not run. The benches' conditions are
 given in section 4.2.
@@ -734,7 +734,9 @@ to make their 4kTR noise in ``.noise``.
 
 The clean-clone run of ``.ci/run`` of 2026-12-22 (``make test``) drew and
 extracted the core, ran the unit tests, and then ran ``signoff run`` on
-each configuration. Its verdict is SIGNOFF OPEN, which is not a sign-off.
+each configuration. It took 21.2 minutes on 8 cores and 122 CPU-minutes.
+Its verdict is SIGNOFF OPEN for the core's configuration, which is not a
+sign-off, and SIGNOFF PASS for the drawn configuration.
 Every item that failed stands on the open list below. In that run the
 extracted core met, at every corner, the tune, glitch, output swing and
 start-up rows and the function rows, also over 10 mismatch samples at tt.

@@ -123,9 +123,8 @@ hold clears at each trigger fall.
        so the burst loses its start.
      - Serious
      - Only the rising edge of ``line`` is delayed for the hold, so the hold
-       clears when the line returns.
-     - Covered. The hold starts from the window's close and clears at the
-       next trigger fall.
+       clears when the line returns. The hold starts from the window's close
+       and clears at the next trigger fall.
      - Project row ``rearm.run_delay_ps`` (150 ps or less, long range,
        500 MHz, glitch_tune at vdd and at 900 ps).
 
