@@ -99,18 +99,26 @@ def test_gate_feeds_through_its_capacitance():
     assert states[-1, 1] == pytest.approx(10e-15 / (1e-12 + 1e-15), rel=0.01, abs=0)
 
 
+def threshold_devices(switch=0.0, clamp=0.0):
+    """Devices whose switch and clamp conduct once their gate drive passes
+    0.4 V."""
+    return model.Devices(1e-12, 1e-15, 1e-15, 1e-15, gate_volts=np.array([0.0, 0.4, 0.41, 2.0]),
+                         switch=np.array([0.0, 0.0, switch, switch]),
+                         clamp=np.array([0.0, 0.0, clamp, clamp]), **no_gate_caps())
+
+
+def step_states(devices, level, at=0.5e-9, step=0.5e-12):
+    """States after the source steps from vss to level, both gates at vss."""
+    time = np.arange(0, 2e-9, step)
+    volts = np.where(time < at, 0.0, level)
+    return model.respond(time, volts, 10.0, np.zeros(time.size), np.zeros(time.size),
+                         devices, model.Port(2e-9, 15, 4.3e9, 50), step)
+
+
 def test_clamp_conducts_from_its_input_side():
     """With gate_b at vss and the switch input pulled below vss, the clamp
     turns on from the input side and holds the input near -0.4 V."""
-    devices = model.Devices(1e-12, 1e-15, 1e-15, 1e-15, gate_volts=np.array([0.0, 0.4, 0.41, 2.0]),
-                            switch=np.zeros(4), clamp=np.array([0.0, 0.0, 0.05, 0.05]),
-                            **no_gate_caps())
-    port = model.Port(2e-9, 15, 4.3e9, 50)
-    step = 0.5e-12
-    time = np.arange(0, 2e-9, step)
-    volts = np.where(time < 0.5e-9, 0.0, -1.0)
-    states = model.respond(time, volts, 10.0, np.zeros(time.size), np.zeros(time.size),
-                           devices, port, step)
+    states = step_states(threshold_devices(clamp=0.05), -1.0)
     assert states[-1, 1] == pytest.approx(-0.4, abs=0.02)
 
 
@@ -135,20 +143,8 @@ def test_port_loss_sets_the_inductor_decay():
 def test_switch_conducts_from_its_input_side():
     """With gate at vss and the switch input below vss, the lower terminal
     gives the gate drive, so the switch passes the input to the port."""
-    devices = model.Devices(1e-12, 1e-15, 1e-15, 1e-15,
-                            gate_volts=np.array([0.0, 0.4, 0.41, 2.0]),
-                            switch=np.array([0.0, 0.0, 0.02, 0.02]),
-                            clamp=np.zeros(4), **no_gate_caps())
-    port = model.Port(2e-9, 15, 4.3e9, 50)
-    step = 0.5e-12
-    time = np.arange(0, 2e-9, step)
-    volts = np.where(time < 1e-9, 0.0, -1.0)
-    states = model.respond(time, volts, 10.0, np.zeros(time.size), np.zeros(time.size),
-                           devices, port, step)
-    assert states[:, 2].min() < -0.1
-    positive = model.respond(time, -volts, 10.0, np.zeros(time.size), np.zeros(time.size),
-                             devices, port, step)
-    assert np.abs(positive[:, 2]).max() < 1e-3
+    assert step_states(threshold_devices(switch=0.02), -1.0, at=1e-9)[:, 2].min() < -0.1
+    assert np.abs(step_states(threshold_devices(switch=0.02), 1.0, at=1e-9)[:, 2]).max() < 1e-3
 
 
 # ----------------------------------------------------------------------------
