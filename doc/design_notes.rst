@@ -431,6 +431,17 @@ shorten the growing part, but the clamp must hold the switch's input until
 then (review finding R31), so the next attempt is a faster sense path. The
 row stays on the pending list as unmet.
 
+5.8 Parallel builds
+-------------------
+
+With three circuit faults, signoff builds three patched copies of the
+drawing side by side. One clean-clone run failed the standby fault's
+build: the kit's PCell library writes a preprocessed module under a fixed
+name in the temp folder and deletes it as it loads, and a neighbouring
+build had already deleted it. The drawing script now gives the library a
+temp folder of its own and removes it on exit. Three builds run at once
+gave drawings identical to a single build (KLayout's layout comparison).
+
 6 Measurements
 ==============
 

@@ -11,6 +11,15 @@ sys.path.append(str(KIT / "python"))
 sys.path.append(str(KIT / "python" / "pycell4klayout-api" / "source" / "python"))
 os.environ.setdefault("KLAYOUT_PATH", str(KIT))
 
+# The kit's PCell library writes and deletes fixed file names in the temp
+# folder as it loads, so builds running side by side give each load its own
+import atexit  # noqa: E402
+import shutil  # noqa: E402
+import tempfile  # noqa: E402
+
+tempfile.tempdir = tempfile.mkdtemp(prefix="outgap-pycells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
+
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
