@@ -757,7 +757,10 @@ value there, so the fault stays open (section 8.2).
 Outside CI, ``make crossings`` ran the glitch, tune, pulse and standby
 benches once on the extracted core at six crossing corners (ff at 0 C and
 1.26 V, ff at 70 C and 1.14 V, tt at 0 C and at 70 C, ss at 70 C with fast
-passives, ff at 70 C with slow passives). No bit was in error, the output
+passives, ff at 70 C with slow passives), and the tune bench again at ff
+at 0 C once its spectral band was widened to 20 GHz. The carrier reached
+10.24 GHz at ``ring_tune`` = vdd and 3.00 GHz at the lowest valid ring
+tune there. No bit was in error, the output
 swing stayed at 204 mVpp or more, the standby current at 1.63 uA or less,
 and the gate stress at 1.54 V or less. The residual step missed 30 mV at
 tt at 0 C (43.9 mV) and at ff with slow passives (-31.7 mV), as at the
@@ -793,7 +796,3 @@ The items below are open, and no release is cut while one stands.
        way. It grew when the buffer's input trip point was moved to
        mid-supply for a valid carrier at the ring floor (OUTGAP design
        notes, sections 5.6 and 5.7).
-   * - Tune figures at the ff_cold crossing
-     - At ff, 1.26 V and 0 C the ring at ``ring_tune`` = vdd runs over
-       10 GHz, where the tune bench's spectral band ends, so the tune
-       bench gave no value there.

@@ -505,7 +505,7 @@ that this commit holds. The figures are below.
      - 524 / 2841
      - 284 / 996
    * - Peak, short range, high / low (GHz)
-     - no value
+     - 10.24 / 3.09
      - 8.34 / 3.38
      - 7.64 / 2.35
      - 7.51 / 2.35
@@ -548,9 +548,16 @@ that this commit holds. The figures are below.
      - 1.63, 0
 
 Two misses were met. At ff_cold the ring at ``ring_tune`` = vdd runs over
-10 GHz, where the tune bench's spectral band ends, so the tune bench gave
-no value there. That is a limit of the measurement's band and not of the
-ring. The residual step missed 30 mV at tt_cold and at ff_hot with slow
+10 GHz, where the tune bench's spectral band then ended, so the tune bench
+gave no value there. That was a limit of the measurement's band and not of
+the ring. The band now reaches 20 GHz, and the tune bench alone was run
+again at ff_cold (``signoff sim signoff/crossings.toml tune --corner
+ff_cold``, on the same circuit): 10.24 GHz at ``ring_tune`` = vdd, and at
+the lowest valid ring tune, 0.487 V, 3.09 GHz on the short range and
+3.00 GHz on the long. At the 0.475 V floor the ring runs at 2.59 GHz and the
+output's peak is its second harmonic, 5.3 GHz, so the bench takes the next
+setting up, as it does at the locked corners other than ff_hot. The
+residual step missed 30 mV at tt_cold and at ff_hot with slow
 passives, as at the locked corners (section 5.7). The switch's gate stress
 reaches 1.54 V at ff_cold, under the kit's 1.6 V.
 

@@ -70,8 +70,10 @@ def spectrum(t, y, step=SAMPLE_STEP, points=SPECTRUM_POINTS):
     return frequency, np.abs(transform) ** 2
 
 
-def spectral_peak(t, y, low=1e9, high=10e9):
-    """Frequency of the largest spectral density between low and high."""
+def spectral_peak(t, y, low=1e9, high=20e9):
+    """Frequency of the largest spectral density between low and high. The
+    band reaches 20 GHz because the ring at ring_tune = vdd runs over 10 GHz
+    at the fast cold crossing."""
     frequency, density = spectrum(t, y)
     band = (frequency >= low) & (frequency <= high)
     if not np.any(density[band] > 0):

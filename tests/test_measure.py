@@ -40,11 +40,17 @@ def test_crossings_interpolate_and_tell_edges_apart():
 # ----------------------------------------------------------------------------
 # Spectrum
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("frequency", [4.0e9, 4.6e9])
+@pytest.mark.parametrize("frequency", [4.0e9, 4.6e9, 12.0e9])
 def test_spectral_peak_finds_the_carrier(frequency):
     t = timeline(4e-9)
     y = burst(t, frequency, 2e-9, 0.4e-9)
     assert measure.spectral_peak(t, y) == pytest.approx(frequency, rel=0.005)
+
+
+def test_spectral_peak_refuses_a_peak_past_the_band():
+    t = timeline(4e-9)
+    with pytest.raises(MeasurementError, match="edge of the band"):
+        measure.spectral_peak(t, burst(t, 25e9, 2e-9, 0.1e-9))
 
 
 def test_spectral_peak_needs_energy():
