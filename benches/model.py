@@ -23,6 +23,7 @@ OOK_BITS = 1 << 15
 OOK_SEED = 1
 PAIR = [0, 1, 1]
 PLOT_BAND = 10e9
+LINE_SPAN = 20e9
 ENTRY_LEAD = 0.1e-9
 
 # The pre-roll delays the glitch by about 0.8 ns at tt, so the window of the
@@ -219,6 +220,28 @@ def bench():
             show(f"lowband_{name}_{label}_model_db", m_low)
             lowband_errors.append(abs(m_low - t_low))
     show("lowband_error_db", model.worst(lowband_errors, lowest=False))
+
+    # Lines of the train under 2 GHz, which set the OOK row, and pulse energy
+    rejections, line_errors, energy_errors = [], [], []
+    for label, (transistor, modelled) in pairs.items():
+        for name, (t_time, t_values), (m_time, m_values) in zip(("after_zero", "after_one"),
+                                                                transistor, modelled):
+            t_lines = measure.line_rejection_db(*measure.lines(t_time, t_values, 0.0, BIT_PERIOD,
+                                                               LINE_SPAN))
+            m_lines = measure.line_rejection_db(*measure.lines(m_time, m_values, 0.0, BIT_PERIOD,
+                                                               LINE_SPAN))
+            show(f"lines_{name}_{label}_transistor_db", t_lines)
+            show(f"lines_{name}_{label}_model_db", m_lines)
+            rejections.append(t_lines)
+            line_errors.append(abs(m_lines - t_lines))
+            t_energy = measure.pulse_energy(t_time, t_values, port.ohm)
+            m_energy = measure.pulse_energy(m_time, m_values, port.ohm)
+            show(f"energy_{name}_{label}_transistor_fj", 1e15 * t_energy)
+            show(f"energy_{name}_{label}_model_fj", 1e15 * m_energy)
+            energy_errors.append(100 * (m_energy - t_energy) / t_energy)
+    show("lines_transistor_db", model.worst(rejections, lowest=True))
+    show("lines_error_db", model.worst(line_errors, lowest=False))
+    show("energy_error_pct", max(energy_errors, key=abs))
 
     (t_time, t_values), _ = pairs["450"][0]
     (m_time, m_values), _ = pairs["450"][1]

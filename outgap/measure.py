@@ -282,6 +282,44 @@ def worst_vpp(t, y, starts, length):
     return min(values)
 
 
+def lines(t, y, start, period, highest):
+    """Lines that a train repeating y every period would carry: the mean
+    square of each harmonic of y's Fourier series over one period from
+    start, at the multiples of 1/period up to highest, DC included."""
+    t = np.asarray(t, dtype=float)
+    count = int(round(period / SAMPLE_STEP))
+    if period <= 0 or start < t[0] - SAMPLE_STEP or start + period > t[-1] + SAMPLE_STEP:
+        raise MeasurementError("the line period lies outside the waveform")
+    grid = start + np.arange(count) * SAMPLE_STEP
+    values = np.interp(grid, t, np.asarray(y, dtype=float))
+    harmonics = np.arange(int(np.floor(highest * period + 1e-9)) + 1)
+    phase = np.exp(-2j * np.pi * np.outer(harmonics, grid - start) / period)
+    coefficients = phase @ values / count
+    power = 2 * np.abs(coefficients) ** 2
+    power[0] /= 2
+    return harmonics / period, power
+
+
+def line_rejection_db(frequency, power, limit=2.0e9):
+    """Highest line over the highest line below limit, in dB."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(power, dtype=float)
+    low = frequency < limit
+    if frequency.shape != power.shape or not np.any(low) or np.all(low):
+        raise MeasurementError("the lines do not span the low band and the peak")
+    if not np.all(np.isfinite(power)) or power.max() <= 0:
+        raise MeasurementError("the lines carry no power")
+    if power[low].max() <= 0:
+        raise MeasurementError("no line below the limit carries power, so the rejection has no figure")
+    return float(10 * np.log10(power.max() / power[low].max()))
+
+
+def pulse_energy(t, y, ohm):
+    """Energy of y into a load of ohm, in joules."""
+    grid, values = resample(t, y)
+    return float(np.sum(values ** 2) * SAMPLE_STEP / ohm)
+
+
 def leak_db(t, y, gate, threshold):
     """Energy of y while gate is under threshold against the energy while
     it is over."""
