@@ -241,7 +241,7 @@ def bench():
             energy_errors.append(100 * (m_energy - t_energy) / t_energy)
     show("lines_transistor_db", model.worst(rejections, lowest=True))
     show("lines_error_db", model.worst(line_errors, lowest=False))
-    show("energy_error_pct", max(energy_errors, key=abs))
+    show("energy_error_pct", model.worst_signed(energy_errors))
 
     (t_time, t_values), _ = pairs["450"][0]
     (m_time, m_values), _ = pairs["450"][1]

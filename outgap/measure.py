@@ -297,7 +297,8 @@ def lines(t, y, start, period, highest):
     coefficients = phase @ values / count
     power = 2 * np.abs(coefficients) ** 2
     power[0] /= 2
-    return harmonics / period, power
+    # Whole hertz, so a line that sits on a band's limit is not read as under it
+    return np.round(harmonics / period), power
 
 
 def line_rejection_db(frequency, power, limit=2.0e9):

@@ -398,6 +398,14 @@ def worst(values, lowest=True):
     return min(values) if lowest else max(values)
 
 
+def worst_signed(values):
+    """The figure of largest magnitude, with its sign."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasurementError("no figures to choose from")
+    return max(values, key=abs)
+
+
 # ----------------------------------------------------------------------------
 # Envelope
 # ----------------------------------------------------------------------------

@@ -362,6 +362,90 @@ def test_leak_db_needs_energy_on_both_sides():
         measure.leak_db(t, inside, gate, 0.3)
 
 
+# ----------------------------------------------------------------------------
+# Lines of a pulse train
+# ----------------------------------------------------------------------------
+LINE_PERIOD = 2e-9
+
+
+def line_signal(t, offset=0.0):
+    """DC of 0.05 V, 0.1 V at 1.5 GHz and 1 V at 4.5 GHz."""
+    phase = 2 * np.pi * (t - offset)
+    return 0.05 + 0.1 * np.sin(1.5e9 * phase) + np.cos(4.5e9 * phase)
+
+
+def test_lines_of_known_harmonics():
+    t = timeline(2.5e-9)
+    frequency, power = measure.lines(t, line_signal(t), 0.0, LINE_PERIOD, 20e9)
+    assert frequency[:4] == pytest.approx([0.0, 0.5e9, 1.0e9, 1.5e9])
+    assert frequency[-1] == pytest.approx(20e9)
+    assert power[0] == pytest.approx(0.05 ** 2, rel=1e-3)
+    assert power[3] == pytest.approx(0.1 ** 2 / 2, rel=1e-3)
+    assert power[9] == pytest.approx(0.5, rel=1e-3)
+    assert np.delete(power, [0, 3, 9]).max() < 1e-9
+
+
+def test_lines_take_one_period_from_start():
+    t = timeline(5e-9)
+    outside = np.where(t < 1e-9, 0.3 * np.sin(2 * np.pi * 0.5e9 * t), 0.0)
+    _, power = measure.lines(t, line_signal(t, 1e-9) + outside, 1e-9, LINE_PERIOD, 5e9)
+    assert power[1] < 1e-9
+    assert power[3] == pytest.approx(0.1 ** 2 / 2, rel=1e-3)
+
+
+def test_lines_need_a_whole_period():
+    t = timeline(2.5e-9)
+    with pytest.raises(MeasurementError, match="outside the waveform"):
+        measure.lines(t, line_signal(t), 1e-9, LINE_PERIOD, 5e9)
+    with pytest.raises(MeasurementError, match="outside the waveform"):
+        measure.lines(t + 0.1e-9, line_signal(t), 0.0, LINE_PERIOD, 5e9)
+
+
+def test_line_rejection_against_the_highest_line():
+    t = timeline(2.5e-9)
+    frequency, power = measure.lines(t, line_signal(t), 0.0, LINE_PERIOD, 20e9)
+    assert measure.line_rejection_db(frequency, power) == pytest.approx(
+        10 * np.log10(0.5 / 0.005), abs=0.01)
+
+
+@pytest.mark.parametrize("low", [(0.02, 0.01), (0.01, 0.02)])
+def test_line_rejection_takes_the_highest_low_line_in_either_order(low):
+    frequency = np.array([0.5e9, 1.5e9, 4.5e9])
+    power = np.array([*low, 1.0])
+    assert measure.line_rejection_db(frequency, power) == pytest.approx(10 * np.log10(50))
+
+
+def test_line_rejection_leaves_out_the_limit_itself():
+    frequency = np.array([1.5e9, 2.0e9, 4.5e9])
+    power = np.array([0.01, 0.5, 1.0])
+    assert measure.line_rejection_db(frequency, power) == pytest.approx(20.0)
+    t = timeline(2.5e-9)
+    y = line_signal(t) + 0.5 * np.sin(2 * np.pi * 2.0e9 * t)
+    frequency, power = measure.lines(t, y, 0.0, LINE_PERIOD, 20e9)
+    assert measure.line_rejection_db(frequency, power) == pytest.approx(20.0, abs=0.01)
+
+
+@pytest.mark.parametrize("frequency, power, message", [
+    ([2.5e9, 4.5e9], [0.1, 1.0], "do not span"),
+    ([0.5e9, 1.5e9], [0.1, 1.0], "do not span"),
+    ([0.5e9, 4.5e9], [0.1], "do not span"),
+    ([0.5e9, 4.5e9], [0.0, 0.0], "carry no power"),
+    ([0.5e9, 4.5e9], [np.nan, 1.0], "carry no power"),
+    ([0.5e9, 4.5e9], [0.0, 1.0], "no line below the limit"),
+])
+def test_line_rejection_refuses_a_garbled_set(frequency, power, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.line_rejection_db(np.array(frequency), np.array(power))
+
+
+def test_pulse_energy_of_a_known_sine():
+    t = timeline(2e-9)
+    y = 0.2 * np.sin(2 * np.pi * 4e9 * t)
+    assert measure.pulse_energy(t, y, 50.0) == pytest.approx(0.2 ** 2 / 2 * 2e-9 / 50, rel=2e-3)
+    with pytest.raises(MeasurementError, match="too short"):
+        measure.pulse_energy(t[:1], y[:1], 50.0)
+
+
 def test_input_min_looks_only_outside_the_window():
     t = timeline(4e-9)
     gate = ramp_pulse(t, 1e-9, 2e-9, 1e-12)

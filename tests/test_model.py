@@ -214,6 +214,14 @@ def test_worst_in_both_orders():
         model.worst([])
 
 
+@pytest.mark.parametrize("values", [(-12.0, 7.5), (7.5, -12.0)])
+def test_worst_signed_keeps_the_sign_in_both_orders(values):
+    assert model.worst_signed(values) == -12.0
+    assert model.worst_signed([abs(value) for value in values]) == 12.0
+    with pytest.raises(MeasurementError):
+        model.worst_signed([])
+
+
 def test_lowband_of_a_burst_with_a_baseband_part():
     time = np.arange(0, 2e-9, 1e-12)
     envelope = np.exp(-((time - 1e-9) / 0.3e-9) ** 2)
