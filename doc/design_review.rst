@@ -11,7 +11,9 @@ cases (R9 and R10). Nothing in those readings was simulated. The first
 circuit was then read and probed (R11 to R21), which led to revision 3 of
 the plan. Revision 3 was read again by hand (R22 to R28), its pre-roll was
 probed on the first circuit (R29 to R31), and a fresh reading fixed ten
-definitions once (R32). The tables below give each fault with its failing
+definitions once (R32). The drawn and modelled core was then read and run
+(R33 to R40), and revision 4, which adds the calibration, was read by hand
+(R41 to R45). The tables below give each fault with its failing
 case, its severity, the fix that the design carries and the test or run
 that covers it.
 
@@ -300,3 +302,125 @@ following table.
        CPU shares, the passive crossings, the drawn ring stages, and the
        leak threshold of 0.3 V.
      - The benches and rows named above.
+
+4 Findings on the drawn and modelled core
+=========================================
+
+The findings on the drawn core, its model and its tests are listed in the
+following table. R36 and R39 are planned for the calibration and the views
+of the hard macro, which are not built yet and stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R33
+     - Ten mismatch samples at ff_hot gave a long-range maximum of 849 to
+       1008 ps against 900 ps, and at ss_cold a short-range minimum up to
+       450.0 ps against 450 ps. The tuned starve sits near threshold at the
+       glitch floor, where its current spreads most.
+     - Serious
+     - The tuned starve is sized for matching near the floor, and each
+       transistor row is held 5% inside its limit at its worst corner.
+     - The own rows ``glitch_*_mismatch`` (ten samples at ss_cold and
+       ff_hot) and the margin goals.
+   * - R34
+     - On a 127-bit train on the extracted core the line at 1.5 GHz stood
+       14.9 dB under the peak at tt and 13.6 dB at ss_cold, where the model
+       gave 16.9 and 15.0 dB. ``lowband_error_db`` compared each pulse's
+       highest density under 2 GHz and not the lines.
+     - Serious
+     - Own rows on the transistor pulse pair's line rejection and on the
+       model's error at those lines, and a circuit that gives 16 dB.
+     - ``model.lines_transistor_db``, ``model.lines_error_db`` and their
+       goals.
+   * - R35
+     - The energy row had no room for new blocks (14.27 pJ against 15).
+     - Serious
+     - Energy goals of 14.25 pJ, and of 13.75 pJ before the calibration
+       blocks are added.
+     - ``spec.energy`` goals.
+   * - R36
+     - Near 4.3 GHz the carrier moves 13 to 17 GHz a volt of
+       ``ring_tune``, too steep for the radio's channel setting.
+     - Serious
+     - Planned: the calibration of the carrier against the data clock.
+     - Planned, in the pending list.
+   * - R37
+     - Sixteen of forty one-line breaks of the measurement, model, table
+       and trim code passed every unit test.
+     - Moderate
+     - Tests for each kind, then a round of new breaks.
+     - The unit tests, and the count in the design notes.
+   * - R38
+     - The finger-extraction row was doubted.
+     - Moderate
+     - None. It was checked and holds (29% more gate capacitance on ten
+       single fingers).
+     - The ``tool:`` row ``finger_extraction``.
+   * - R39
+     - The hard macro has no LEF, Verilog model of its pins or symbol.
+     - Moderate
+     - Planned: the views of the hard macro.
+     - Planned, in the pending list.
+   * - R40
+     - The drawing script carries its own device tables and a large row
+       placer.
+     - Moderate
+     - None. It is a working script for this core, and new blocks follow
+       its form.
+     - LVS of the drawn configuration.
+
+5 Findings on revision 4
+========================
+
+Revision 4 was read whole by hand, and nothing was simulated. Its
+findings, all on the calibration, changed the plan before any block was
+built. They are planned with the calibration, and the pending list holds
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R41
+     - With the upper counter on ``div[3]``'s rises, a window that ends
+       with ``div[3]`` high reads 16 high.
+     - Serious
+     - Planned: the counter takes ``div[3]``'s falls.
+     - Planned: ``controller.failures``.
+   * - R42
+     - Seven bits gave neither a 1% step nor the whole range.
+     - Serious
+     - Planned: nine bits, the least segments as matched longer-gate
+       units.
+     - Planned: ``cal.step_max_pct``, ``cal.low_ghz``, ``cal.high_ghz``.
+   * - R43
+     - A calibration started at wake-up or in standby returned a wrong
+       code and raised done.
+     - Serious
+     - Planned: the controller waits the wake-up time and raises fail on
+       a zero count or a short count at all ones.
+     - Planned: ``controller.failures``.
+   * - R44
+     - The closed loop on the extracted core would take about seven times
+       its CPU allowance.
+     - Serious
+     - Planned: a table from short core runs, the RTL against a
+       behavioural ring, one window on the core.
+     - Planned: the ``cal`` bench.
+   * - R45
+     - The energy goal had no room for the calibration parts.
+     - Serious
+     - The energy is brought to 13.75 pJ before they are added.
+     - The 13.75 pJ goal on ``spec.energy``.

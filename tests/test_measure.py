@@ -72,6 +72,8 @@ def test_spectrum_keeps_the_energy():
 def test_spectrum_and_resample_refuse_bad_input():
     with pytest.raises(MeasurementError, match="too short"):
         measure.resample([0.0], [0.0])
+    with pytest.raises(MeasurementError, match="too short"):
+        measure.resample([1e-9, 0.0], [0.0, 1.0])
     t = timeline(4e-9)
     with pytest.raises(MeasurementError, match="exceed"):
         measure.spectrum(t, np.zeros_like(t), points=1024)
@@ -92,6 +94,13 @@ def test_bandwidth_refuses_a_band_that_never_drops():
         measure.bandwidth(t, np.zeros_like(t))
     with pytest.raises(MeasurementError, match="does not fall"):
         measure.bandwidth(t, burst(t, 4.3e9, 2e-9, 0.02e-9))
+
+
+@pytest.mark.parametrize("frequency", [1.0e9, 11.5e9])
+def test_bandwidth_refuses_a_band_open_on_one_side(frequency):
+    t = timeline(4e-9)
+    with pytest.raises(MeasurementError, match="does not fall"):
+        measure.bandwidth(t, burst(t, frequency, 2e-9, 0.15e-9))
 
 
 def test_bandwidth_halves_when_the_burst_doubles():
@@ -517,6 +526,17 @@ def test_supply_energy_of_a_constant_draw():
 def test_mean_current_sign():
     t = timeline(201e-9, 1e-10)
     assert measure.mean_current(t, np.full_like(t, -2e-6), 100e-9, 200e-9) == pytest.approx(2e-6)
+
+
+@pytest.mark.parametrize("start, end", [(-1e-9, 100e-9), (100e-9, 300e-9), (150e-9, 150e-9),
+                                        (150e-9, 100e-9)])
+def test_current_and_energy_windows_must_lie_inside(start, end):
+    t = timeline(201e-9, 1e-10)
+    amperes = np.full_like(t, -2e-6)
+    with pytest.raises(MeasurementError):
+        measure.mean_current(t, amperes, start, end)
+    with pytest.raises(MeasurementError):
+        measure.supply_energy(t, np.full_like(t, 1.2), amperes, start, end)
 
 
 def test_edge_delays_pair_each_cause_with_its_effect():

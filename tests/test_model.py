@@ -39,6 +39,27 @@ def test_parallel_rlc_step():
     assert states[-1, 1] == pytest.approx(amperes, rel=0.01)
 
 
+def test_first_step_is_backward_euler_from_the_start():
+    """A charged 1 pF into 1 kohm: backward Euler, then the second-order
+    difference, each from the states before it."""
+    farad, siemens, step = 1e-12, 1e-3, 1e-12
+    states = model.integrate([[farad]], lambda k, x: np.array([[siemens]]),
+                             lambda k: np.zeros(1), 2, step, [1.0])
+    first = (farad / step) / (farad / step + siemens)
+    second = farad / step * (2 * first - 0.5) / (1.5 * farad / step + siemens)
+    assert states[1, 0] == pytest.approx(first, rel=1e-12)
+    assert states[2, 0] == pytest.approx(second, rel=1e-12)
+
+
+def test_first_step_takes_the_conductance_at_the_start():
+    """A conductance that grows with the voltage is read at the start state
+    on the first step."""
+    farad, siemens, step = 1e-12, 1e-3, 1e-12
+    states = model.integrate([[farad]], lambda k, x: np.array([[siemens * (1 + 4 * x[0])]]),
+                             lambda k: np.zeros(1), 1, step, [1.0])
+    assert states[1, 0] == pytest.approx((farad / step) / (farad / step + 5 * siemens), rel=1e-12)
+
+
 def test_charge_through_a_series_resistance():
     """A 1 V step through 100 ohm into 1 pF and 50 ohm: the output jumps
     to a third and settles to 1 V with a 150 ps time constant."""
@@ -80,6 +101,18 @@ def test_source_square_wave_held_at_vss():
 def no_gate_caps(farad=0.0):
     return dict(cap_volts=np.array([0.0, 2.0]), switch_input_cap=np.full(2, farad),
                 switch_output_cap=np.full(2, farad), clamp_cap=np.zeros(2))
+
+
+def test_gate_charge_of_a_capacitance_that_rises_with_the_gate():
+    """1 fF at 0 V rising by 10 fF a volt: Q(V) = 1 fF V + 5 fF V^2."""
+    devices = model.Devices(1e-12, 0.0, 0.0, 0.0, np.zeros(2), np.zeros(2), np.zeros(2),
+                            cap_volts=np.array([0.0, 1.2]),
+                            switch_input_cap=np.array([1e-15, 13e-15]),
+                            switch_output_cap=np.zeros(2), clamp_cap=np.zeros(2))
+    for volts in (0.6, 1.2):
+        expected = 1e-15 * volts + 5e-15 * volts ** 2
+        assert devices.gate_charge(devices.switch_input_cap, volts) == pytest.approx(
+            expected, rel=1e-4, abs=0)
 
 
 def test_gate_feeds_through_its_capacitance():
@@ -124,11 +157,11 @@ def test_clamp_conducts_from_its_input_side():
 
 def test_port_loss_sets_the_inductor_decay():
     """After a gate step the inductor's current decays through its loss and
-    the 50 ohm port: L / (R + 50) with Q = 1 at 4.3 GHz is 19.2 ps."""
+    the 50 ohm port: L / (R + 50) with Q = 2 at 4.3 GHz is 25.8 ps."""
     devices = model.Devices(1e-12, 1e-15, 1e-15, 1e-15, gate_volts=np.array([0.0, 2.0]),
                             switch=np.zeros(2), clamp=np.zeros(2), **no_gate_caps(10e-15))
-    port = model.Port(2e-9, 1, 4.3e9, 50)
-    assert port.loss == pytest.approx(2 * np.pi * 4.3e9 * 2e-9)
+    port = model.Port(2e-9, 2, 4.3e9, 50)
+    assert port.loss == pytest.approx(np.pi * 4.3e9 * 2e-9)
     step = 0.1e-12
     time = np.arange(0, 0.6e-9, step)
     gate = np.clip((time - 0.1e-9) / 10e-12, 0, 1)
@@ -159,6 +192,26 @@ def test_density_of_a_sine_and_an_offset():
     assert bands[0] == pytest.approx(0.09, rel=0.01)
     assert bands[499] < 1e-6 * bands[500] and bands[501] < 1e-6 * bands[500]
     assert np.sum(bands) == pytest.approx(np.mean((0.3 + 0.2 * np.sin(2 * np.pi * 500e6 * time)) ** 2), rel=1e-6)
+
+
+def test_density_bands_are_a_resolution_wide_about_their_centre():
+    """In a 4 us record, 500.25 MHz lies a quarter band above the 500 MHz
+    centre and 500.75 MHz a quarter band under the 501 MHz one."""
+    sample = 10e-12
+    time = np.arange(400000) * sample
+    for tone, band in ((500.25e6, 500), (500.75e6, 501)):
+        frequency, bands = model.density(np.sin(2 * np.pi * tone * time), sample)
+        assert int(np.argmax(bands)) == band
+        assert bands[band] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_density_keeps_its_last_band():
+    sample = 10e-12
+    values = 0.1 * (-1.0) ** np.arange(200000)
+    frequency, bands = model.density(values, sample)
+    assert frequency[-1] == pytest.approx(50e9)
+    assert bands[-1] == pytest.approx(0.01, rel=1e-9)
+    assert np.sum(bands) == pytest.approx(0.01, rel=1e-9)
 
 
 def test_density_rejects_a_step_that_does_not_divide():
@@ -340,6 +393,15 @@ def test_glitch_table_holds_only_its_settings():
 def test_garbled_glitch_entry_fails(change):
     with pytest.raises((MeasurementError, TypeError)):
         glitch(**change)
+
+
+def test_a_table_must_be_one_row_of_numbers():
+    with pytest.raises(MeasurementError, match="not a list"):
+        model.Devices(1e-12, 0.0, 0.0, 0.0, np.zeros((2, 3)), np.zeros(3), np.zeros(3),
+                      **no_gate_caps())
+    with pytest.raises(MeasurementError, match="not a list"):
+        model.Devices(1e-12, 0.0, 0.0, 0.0, np.zeros(0), np.zeros(0), np.zeros(0),
+                      **no_gate_caps())
 
 
 def test_devices_refuse_a_missing_value():

@@ -156,6 +156,7 @@ def test_tune_for_width_in_the_logarithm():
     ({0.7: 900e-12, 0.8: 300e-12, 0.9: 400e-12}, 600e-12),
     ({0.7: 600e-12, 0.9: 300e-12}, 700e-12),
     ({0.7: 600e-12, 0.9: None}, 450e-12),
+    ({0.7: 600e-12, 0.8: 600e-12, 0.9: 300e-12}, 450e-12),
 ])
 def test_tune_for_width_refuses(widths, target):
     with pytest.raises(MeasurementError):
@@ -185,6 +186,14 @@ def test_find_device_by_gate_and_channel():
     assert tables.find_device(NETLIST, "sg13_lv_nmos", "gate_b", ("sw_in", "vss")).startswith("w=3e-05")
     assert tables.find_device(NETLIST, "sg13_lv_pmos", "mid", ("drive", "vdd")).startswith("w=3.2e-05")
     assert tables.find_capacitor(NETLIST, "sw_in", "drive") == "l=25.8u w=25.8u"
+
+
+def test_find_device_passes_over_other_models_and_like_names():
+    decoys = ("XF90 rf_out gate xatten_sw_in vdd sg13_lv_pmos w=9u l=0.13u ng=1\n"
+              "XF91 rf_out xglitch_notgate xatten_sw_in vss sg13_lv_nmos w=9u l=0.13u ng=1\n"
+              "XF92 rf_out gate xatten_nsw_in vss sg13_lv_nmos w=9u l=0.13u ng=1\n")
+    text = NETLIST.replace(".ends", decoys + ".ends")
+    assert tables.find_device(text, "sg13_lv_nmos", "gate", ("sw_in", "rf_out")).startswith("w=3.2e-05")
 
 
 def test_find_device_in_a_hierarchical_netlist():
@@ -240,6 +249,14 @@ def test_read_devices(tmp_path):
     assert devices.switch_output_cap[1] == pytest.approx(12e-15, rel=1e-4, abs=0)
     assert devices.clamp_cap[2] == pytest.approx(8e-15, rel=1e-4, abs=0)
     assert devices.gate_charge(devices.switch_output_cap, 1.2) == pytest.approx(12e-15 * 1.2, rel=1e-4, abs=0)
+
+
+def test_read_devices_needs_two_gate_rows(tmp_path):
+    outfile = write_results(tmp_path)
+    first = (tmp_path / "devices.gate").read_text().splitlines()[0]
+    (tmp_path / "devices.gate").write_text(first + "\n")
+    with pytest.raises(MeasurementError, match="four columns"):
+        tables.read_devices(outfile, NETLIST)
 
 
 @pytest.mark.parametrize("missing", ["ac", "dc", "output", "gate_caps"])

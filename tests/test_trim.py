@@ -30,6 +30,19 @@ def test_search_finds_a_falling_curve():
     assert volts == pytest.approx(0.9, abs=0.01)
 
 
+@pytest.mark.parametrize("curve, root", [
+    (lambda volts: volts ** 10, 0.5 ** 0.1),
+    (lambda volts: 1 - (1 - volts) ** 10, 1 - 0.5 ** 0.1),
+])
+def test_search_halves_a_stuck_end_on_a_steep_curve(curve, root):
+    """Plain false position creeps up on a tenth power from one side and
+    runs out of its nine runs; halving the stuck end's error meets it in
+    eight, whichever end sticks."""
+    evaluate, calls = counted(curve)
+    assert trim.search(evaluate, 0.5, 0.0, 1.0, 0.005, rising=True) == pytest.approx(root, abs=0.002)
+    assert len(calls) <= 8
+
+
 def test_search_refuses_a_target_out_of_range():
     with pytest.raises(SimulationError, match="outside"):
         trim.search(lambda volts: 4.0e9 + volts * 1e8, 4.6e9, 0.65, 1.2, 0.005, rising=True)
