@@ -431,7 +431,137 @@ shorten the growing part, but the clamp must hold the switch's input until
 then (review finding R31), so the next attempt is a faster sense path. The
 row stays on the pending list as unmet.
 
-5.8 Parallel builds
+5.8 Lines under 2 GHz
+---------------------
+
+The lines of a random OOK train at 500 MHz are the Fourier series of one
+slot's pulse, so the ``model`` bench takes them from the transistor pulse
+pair (``lines_transistor_db``). On the drawn core the one after a one at
+the 450 ps setting is the worst pulse, with its line at 1.5 GHz 15.5 dB
+under the highest line at tt and 13.7 dB at ss_cold (the one after a zero
+gives 22.0 and 14.0 dB), against 16 dB.
+
+``benches/lines_split.sp`` separates the sources. The extracted core fires
+a zero, a one and a one at 4.3 GHz and 450 ps, and copies of the buffer,
+attenuator and port are driven by ideal sources that replay its carrier,
+``gate`` and ``gate_b``, each copy with one part changed. The copies are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Change
+   * - base
+     - none, to check the copy against the core
+   * - no feedthrough
+     - base less a copy whose carrier is held low
+   * - settled
+     - carrier of a second core started about two periods earlier and
+       trimmed into phase, so the DC block is settled at the opening
+   * - slow close
+     - ``gate`` fall twice as slow at the same half-supply width
+   * - 50% duty
+     - carrier rise delayed so ``drive`` runs near 50% duty
+   * - clamp follows
+     - ``gate_b`` replaced by vdd minus ``gate``
+   * - follows at opening
+     - as above up to the middle of the window, ``gate_b`` after it
+   * - follows at close
+     - ``gate_b`` up to the middle of the window, as above after it
+
+The lines at 0.5, 1.0 and 1.5 GHz of each copy are given below in dB under
+its own highest line, for the one after a zero and the one after a one, at
+tt and at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - tt, after 0
+     - tt, after 1
+     - ss_cold, after 0
+     - ss_cold, after 1
+   * - core
+     - -37.6, -29.6, -21.6
+     - -31.7, -21.3, -14.9
+     - -29.2, -19.7, -14.0
+     - -25.9, -18.1, -13.7
+   * - base
+     - -36.1, -27.6, -20.3
+     - -30.9, -20.6, -14.4
+     - -28.9, -19.3, -13.7
+     - -25.5, -17.9, -13.7
+   * - no feedthrough
+     - -37.9, -31.4, -22.3
+     - -33.9, -23.0, -15.6
+     - -32.0, -21.7, -14.9
+     - -26.2, -18.9, -14.0
+   * - settled
+     - -39.3, -28.1, -20.4
+     - -28.6, -20.2, -14.5
+     - -26.9, -18.9, -13.8
+     - -27.5, -18.8, -14.3
+   * - slow close
+     - -34.6, -23.7, -17.0
+     - -29.2, -19.6, -13.6
+     - -29.1, -19.8, -14.5
+     - -25.6, -18.4, -14.6
+   * - 50% duty
+     - -34.3, -23.3, -16.3
+     - -29.6, -20.2, -14.0
+     - -29.7, -19.7, -14.0
+     - -26.5, -19.3, -15.4
+   * - clamp follows
+     - -34.9, -26.8, -25.6
+     - -32.5, -33.2, -34.2
+     - -35.4, -26.4, -20.5
+     - -30.5, -21.3, -17.8
+   * - follows at opening
+     - -34.0, -30.3, -29.8
+     - -28.9, -29.4, -27.6
+     - -33.8, -25.2, -19.5
+     - -29.2, -22.5, -20.0
+   * - follows at close
+     - -32.6, -31.1, -25.5
+     - -34.6, -23.9, -17.2
+     - -30.3, -20.4, -14.7
+     - -27.5, -17.7, -12.8
+
+The copy reproduces the core within 1.3 dB. The gate and clamp
+feedthrough alone stands 28 to 32 dB under the base copy's highest line and
+costs 0.3 to 2 dB. A settled DC block gains under 0.7 dB, so the residual
+step is not the source. The slower close and the 50% duty move the line
+by -3.3 to +1.7 dB, not always for the better. The clamp is the source.
+``gate_b`` falls 138 ps (tt) and 194 ps (ss_cold) after ``gate`` rises
+through half supply and rises again 68 and 85 ps before ``gate`` falls
+through it, so the burst at ``rf_out`` lasts about 240 ps at tt and 170 ps
+at ss_cold, one carrier period, with the clamp's sharp edges. Letting the
+clamp go on the gate's own slope gains 6 to 13 dB, and most of it comes
+from the opening. The switch input stays over -0.11 V in every copy
+except the slow close, which reaches -0.21 V at ss_cold.
+
+Two attempts drove the NAND's lower device from ``gate`` itself, with the
+sense inverters removed, so ``gate_b`` falls one stage after ``gate``
+rises (``model`` bench).
+
+#. 8 um: ``gate_b`` fell only 15 ps earlier at tt, because the device is
+   too weak for the roughly 200 fF of ``gate_b``, and the ramp it made was
+   slower. The one after a one read 14.5 dB at tt (19.2 dB after a zero),
+   and at ss_cold the extra load on ``gate`` put the shortest short-range
+   glitch over 450 ps, so the bench found no 450 ps setting.
+#. 24 um: ``gate_b`` fell 96 ps after ``gate`` rose through half supply
+   at tt (138 ps before), but the gate's rise slowed from 114 to 140 ps and
+   the clamp still let go after the switch was fully on. The one after a
+   one read 14.8 dB and the one after a zero 18.5 dB at tt. ss_cold was not
+   run, since the 8 um form already lost its 450 ps setting there.
+
+Both were taken back, and the clamp drive is as before. The next step is a
+release that loads ``gate`` no further: a ``gate_b`` fall started by the
+window through a slope device of its own, timed to cross half supply with
+``gate``, while the window keeps the fast rise at the close.
+
+5.9 Parallel builds
 -------------------
 
 With three circuit faults, signoff builds three patched copies of the
