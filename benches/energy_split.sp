@@ -107,6 +107,11 @@ echo "total: energy_pj =" $&total_pj
 * ----------------------------------------------------------------------------
 * Third window
 * ----------------------------------------------------------------------------
+* The carrier is timed over three periods after the first, to check the trim.
+meas tran carrier_first when v(xcore.carrier)=0.6 rise=2 td=5.2n
+meas tran carrier_last  when v(xcore.carrier)=0.6 rise=5 td=5.2n
+let carrier_ghz = 3e-9 / (carrier_last - carrier_first)
+echo "carrier: carrier_ghz =" $&carrier_ghz
 meas tran run_up  when v(xcore.run)=0.6 rise=3
 meas tran run_dn  when v(xcore.run)=0.6 fall=3
 meas tran fb_dn   when v(xcore.fire_b)=0.6 fall=3

@@ -31,7 +31,9 @@ Xh2n  hold_a    late_b    vss   vss  sg13_lv_nmos  w=12u   l=0.13u  ng=3    $ re
 * Window-end stop
 * ----------------------------------------------------------------------------
 * hold_b = line and gate_b and not fire_b, or not active. The fire_b term
-* lets a trigger fall restart the ring while line is still returning.
+* lets a trigger fall restart the ring while line is still returning. Its
+* release must reach hold_b before the next trigger falls at 500 MHz, so the
+* stages after end_b are skewed toward the release.
 Xf1p  fire_bb   fire_b    vdd   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4    $ fast release of hold_b
 Xf1n  fire_bb   fire_b    vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2    $ half of the PMOS
 Xl1p  line_b    line      vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ light load on line
@@ -41,16 +43,16 @@ Xl2n  line_d    line_b    vss   vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2    $ ha
 
 Xe1p  end_b     line_d    vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=2    $ one pull-up for each input
 Xe2p  end_b     gate_b    vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=2    $ as above
-Xe3p  end_b     fire_bb   vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=2    $ release on fire_b rise
+Xe3p  end_b     fire_bb   vdd   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4    $ twice the others, quick release on fire_b rise
 Xe1n  end_b     gate_b    e1    vss  sg13_lv_nmos  w=16u   l=0.13u  ng=4    $ last arrival next to the output
 Xe2n  e1        line_d    e2    vss  sg13_lv_nmos  w=16u   l=0.13u  ng=4    $ three-stack
 Xe3n  e2        fire_bb   vss   vss  sg13_lv_nmos  w=16u   l=0.13u  ng=4    $ three-stack
 Xm1p  end       end_b     vdd   vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=4    $ taper into the hold_b gate
-Xm1n  end       end_b     vss   vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2    $ half of the PMOS
-Xm2p  end_d     end       vdd   vdd  sg13_lv_pmos  w=21u   l=0.13u  ng=7    $ taper into the hold_b gate
+Xm1n  end       end_b     vss   vss  sg13_lv_nmos  w=12u   l=0.13u  ng=4    $ low trip, end falls early on the release
+Xm2p  end_d     end       vdd   vdd  sg13_lv_pmos  w=28u   l=0.13u  ng=7    $ high trip, end_d rises early on the release
 Xm2n  end_d     end       vss   vss  sg13_lv_nmos  w=9u    l=0.13u  ng=3    $ half of the PMOS
 
-Xj1p  hold_b    end_d     vdd   vdd  sg13_lv_pmos  w=56u   l=0.13u  ng=14   $ 0.6 pF of go gates
+Xj1p  hold_b    end_d     vdd   vdd  sg13_lv_pmos  w=56u   l=0.13u  ng=14   $ 0.5 pF of go gates
 Xj2p  hold_b    active    vdd   vdd  sg13_lv_pmos  w=56u   l=0.13u  ng=14   $ hold_b up within 200 ps of active falling
 Xj1n  hold_b    end_d     j1    vss  sg13_lv_nmos  w=56u   l=0.13u  ng=14   $ release before the next trigger, ss
 Xj2n  j1        active    vss   vss  sg13_lv_nmos  w=56u   l=0.13u  ng=14   $ same as the upper device
@@ -60,20 +62,20 @@ Xj2n  j1        active    vss   vss  sg13_lv_nmos  w=56u   l=0.13u  ng=14   $ sa
 * ----------------------------------------------------------------------------
 * go = not(trigger and hold_a, or hold_b). Between fire_b rising and hold_a
 * rising, with trigger high, neither network conducts and go keeps its level
-* on its own 0.5 pF for about 120 ps. The trigger pin drives the pull-up
+* on its own 0.4 pF for about 120 ps. The trigger pin drives the pull-up
 * directly, so trigger-to-run_b is two stages.
-Xg1p  g1        hold_b    vdd   vdd  sg13_lv_pmos  w=352u  l=0.15u  ng=110 $ 0.15 um gate, 0.4 uA less standby leakage
-Xg2p  go        trigger   g1    vdd  sg13_lv_pmos  w=297u  l=0.13u  ng=99  $ last arrival next to the output
+Xg1p  g1        hold_b    vdd   vdd  sg13_lv_pmos  w=288u  l=0.15u  ng=90   $ 0.15 um gate, 0.4 uA less standby leakage
+Xg2p  go        trigger   g1    vdd  sg13_lv_pmos  w=240u  l=0.13u  ng=80   $ last arrival next to the output
 Xg3p  go        fire_b    g1    vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4    $ holds go through a trigger rise
-Xg1n  go        trigger   g2    vss  sg13_lv_nmos  w=99u   l=0.13u  ng=33   $ run_b rise within 40 ps
-Xg2n  g2        hold_a    vss   vss  sg13_lv_nmos  w=99u   l=0.13u  ng=33   $ same as the upper device
-Xg3n  go        hold_b    vss   vss  sg13_lv_nmos  w=80u   l=0.13u  ng=40   $ window-end stop
+Xg1n  go        trigger   g2    vss  sg13_lv_nmos  w=81u   l=0.13u  ng=27   $ run_b rise within 40 ps
+Xg2n  g2        hold_a    vss   vss  sg13_lv_nmos  w=81u   l=0.13u  ng=27   $ same as the upper device
+Xg3n  go        hold_b    vss   vss  sg13_lv_nmos  w=64u   l=0.13u  ng=32   $ window-end stop
 
 * ----------------------------------------------------------------------------
 * run_b driver
 * ----------------------------------------------------------------------------
-Xb1p  run_b     go        vdd   vdd  sg13_lv_pmos  w=210u  l=0.13u  ng=60  $ 40 ps rise into the ring switch, ss
-Xb1n  run_b     go        vss   vss  sg13_lv_nmos  w=104u  l=0.13u  ng=52  $ 40 ps fall into the ring switch, ss
+Xb1p  run_b     go        vdd   vdd  sg13_lv_pmos  w=144u  l=0.13u  ng=48   $ 30 ps rise, no faster than run falls
+Xb1n  run_b     go        vss   vss  sg13_lv_nmos  w=84u   l=0.13u  ng=42   $ 40 ps fall into the ring switch, ss
 
 * ----------------------------------------------------------------------------
 * run driver
@@ -86,8 +88,8 @@ Xk3p  go_run    fire_b    k1    vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ as
 Xk1n  go_run    trigger   k2    vss  sg13_lv_nmos  w=32u   l=0.13u  ng=4    $ sets the run fall against run_b
 Xk2n  k2        hold_a    vss   vss  sg13_lv_nmos  w=32u   l=0.13u  ng=4    $ same as the upper device
 Xk3n  go_run    hold_b    vss   vss  sg13_lv_nmos  w=32u   l=0.13u  ng=4    $ window-end stop
-Xc1p  run_i     go_run    vdd   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4    $ delay matched to the run_b driver
-Xc1n  run_i     go_run    vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2    $ half of the PMOS
+Xc1p  run_i     go_run    vdd   vdd  sg13_lv_pmos  w=24u   l=0.13u  ng=6    $ delay matched to the run_b driver
+Xc1n  run_i     go_run    vss   vss  sg13_lv_nmos  w=12u   l=0.13u  ng=3    $ half of the PMOS
 Xc2p  run       run_i     vdd   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=8    $ 20 ps edges on the wire
 Xc2n  run       run_i     vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4    $ half of the PMOS
 

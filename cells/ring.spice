@@ -18,18 +18,21 @@ Xdtune  ring_tune vss     cap_cmim   w=57.7u l=57.7u                       $ 5 p
 * ----------------------------------------------------------------------------
 * Stage 1, carrier to n1
 * ----------------------------------------------------------------------------
+* The inverters, NMOS starves and switch are 0.8 of their first sizes. The
+* ring's energy per pulse follows its node capacitance, and the fixed wire
+* and buffer loads cost only 3% of the top at ss_hot.
 Xps1  pq1     bias_p    vdd   vdd  sg13_lv_pmos w=1536u l=0.13u ng=512  $ near full gate, charge reservoir
-Xpi1  n1      carrier   pq1   vdd  sg13_lv_pmos w=60u   l=0.13u ng=30   $ unstarved rise, wider only loads the fall
-Xni1  n1      carrier   ns1   vss  sg13_lv_nmos w=26u   l=0.13u ng=13   $ sets the top at ss
-Xns1  ns1     ring_tune vss   vss  sg13_lv_nmos w=84u   l=0.13u ng=42   $ under 4.0 GHz at the 0.475 V floor, ff_hot
+Xpi1  n1      carrier   pq1   vdd  sg13_lv_pmos w=48u   l=0.13u ng=24   $ unstarved rise, wider only loads the fall
+Xni1  n1      carrier   ns1   vss  sg13_lv_nmos w=20u   l=0.13u ng=10   $ sets the top at ss
+Xns1  ns1     ring_tune vss   vss  sg13_lv_nmos w=68u   l=0.13u ng=34   $ under 4.0 GHz at the 0.475 V floor, ff_hot
 
 * ----------------------------------------------------------------------------
 * Stage 2, n1 to n2
 * ----------------------------------------------------------------------------
 Xps2  pq2     bias_p    vdd   vdd  sg13_lv_pmos w=1536u l=0.13u ng=512  $ as stage 1
-Xpi2  n2      n1        pq2   vdd  sg13_lv_pmos w=60u   l=0.13u ng=30   $ as stage 1
-Xni2  n2      n1        ns2   vss  sg13_lv_nmos w=26u   l=0.13u ng=13   $ as stage 1
-Xns2  ns2     ring_tune vss   vss  sg13_lv_nmos w=84u   l=0.13u ng=42   $ as stage 1
+Xpi2  n2      n1        pq2   vdd  sg13_lv_pmos w=48u   l=0.13u ng=24   $ as stage 1
+Xni2  n2      n1        ns2   vss  sg13_lv_nmos w=20u   l=0.13u ng=10   $ as stage 1
+Xns2  ns2     ring_tune vss   vss  sg13_lv_nmos w=68u   l=0.13u ng=34   $ as stage 1
 
 * ----------------------------------------------------------------------------
 * Stage 3, n2 to carrier, gated
@@ -37,10 +40,10 @@ Xns2  ns2     ring_tune vss   vss  sg13_lv_nmos w=84u   l=0.13u ng=42   $ as sta
 * The switch sits between the starve and the inverter, so pq3 stays at vdd
 * while stopped and recharges pw3 at once when run_b falls.
 Xps3  pq3     bias_p    vdd   vdd  sg13_lv_pmos w=1536u l=0.13u ng=512  $ as stage 1
-Xpw3  pw3     run_b     pq3   vdd  sg13_lv_pmos w=216u  l=0.13u ng=72   $ run switch, about 0.3 pF on run_b
-Xpi3  carrier n2        pw3   vdd  sg13_lv_pmos w=60u   l=0.13u ng=30   $ as stage 1
-Xni3  carrier n2        ns3   vss  sg13_lv_nmos w=26u   l=0.13u ng=13   $ as stage 1
-Xns3  ns3     ring_tune vss   vss  sg13_lv_nmos w=84u   l=0.13u ng=42   $ as stage 1
+Xpw3  pw3     run_b     pq3   vdd  sg13_lv_pmos w=168u  l=0.13u ng=56   $ run switch, about 0.25 pF on run_b
+Xpi3  carrier n2        pw3   vdd  sg13_lv_pmos w=48u   l=0.13u ng=24   $ as stage 1
+Xni3  carrier n2        ns3   vss  sg13_lv_nmos w=20u   l=0.13u ng=10   $ as stage 1
+Xns3  ns3     ring_tune vss   vss  sg13_lv_nmos w=68u   l=0.13u ng=34   $ as stage 1
 
 * ----------------------------------------------------------------------------
 * Stopped state carrier low, n1 high, n2 low
