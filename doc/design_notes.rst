@@ -601,6 +601,31 @@ shorten. The last round caught 46 of 47. The one left moves the envelope
 fit's first guess of tau to a tenth, from which the fit still converges
 to the same answer.
 
+A later set of held-out breaks of ``outgap/measure.py``, ``outgap/model.py``,
+``outgap/tables.py`` and ``outgap/trim.py`` passed every unit test in 16 of
+40 cases. Tests were added for each kind among them: the gate-charge
+integral taken at half-differences of its grid (a capacitance that rises
+with the gate), period and edge-time pairs that skip an edge, the
+half-width of a spectral band (tones a quarter band either side of a band's
+edge), the first solver step reading an unset state (a charged capacitor
+and a conductance that depends on the state), a validation whose ``or``
+becomes ``and`` (each clause alone), and a band sum that drops its last band
+(a tone at the Nyquist frequency). Eleven breaks of these kinds are caught.
+
+A round of 61 new one-line breaks across the same four files followed:
+every ``or`` of a validation turned to ``and``, and a min taken as a max, a
+scale or sign dropped, an edge or index moved, a limit made strict, and the
+search's halving turned off. The first run caught 48 of the 60 that
+applied. Tests were added for a time axis that runs backwards, a band open
+on one side, window limits of the current and energy, tables of the wrong
+shape, look-alike device lines of another model or net, a flat glitch
+table, the port's loss at a Q other than 1, and a steep curve on which
+plain false position runs out of steps at either end. The last run caught
+59 of 61, one by a time-out. The two left are a bandwidth edge moved by one
+bin of the spectrum (3.8 MHz, under the tests' 1% tolerance on a band of
+gigahertz) and a glitch bracket that takes a width equal to the target as
+too short, which ends the trim on the same setting.
+
 7 Crossings
 ===========
 
