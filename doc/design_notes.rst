@@ -298,6 +298,60 @@ devices, so its gate was doubled instead. Short-circuit current at the
 trigger's fall was checked and is not a main cost, and ``hold_b`` never
 switches with a 50% trigger, because the trigger side ends every window.
 
+4.1 Room for the calibration
+----------------------------
+
+The drawn core read 14.27 pJ, and the calibration blocks will add about
+0.2 to 0.3 pJ in pulse mode, so the energy was brought under 13.75 pJ
+first. The ring's inverters, NMOS starves and switch were scaled to about
+0.8 (inverters 48 um and 20 um, starves 68 um, switch 168 um), because its
+energy follows its node capacitance while its top at ss_hot drops only
+about 3%. The run_b driver (144 um and 84 um) and the run gate were scaled
+with the lighter switch. The split below is from the extracted core at tt
+(energy bench conditions), with each device's supply terminal moved to a
+source of its block by its net prefix, and the blocks add up to the bench's
+total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Before (pJ)
+     - After (pJ)
+   * - Edge chain
+     - 3.64
+     - 3.25
+   * - Glitch
+     - 0.87
+     - 0.87
+   * - Ring
+     - 5.49
+     - 4.50
+   * - Buffer
+     - 4.15
+     - 4.15
+   * - Bias
+     - 0.12
+     - 0.12
+   * - Total
+     - 14.27
+     - 12.88
+
+``benches/energy_split.sp`` on the schematic gives 14.09 pJ after the
+change, with the edge chain at 5.03 pJ against 3.25 pJ extracted. The
+difference was not traced. The deck's trims at ss and ff predate the
+smaller ring, so only its tt figures are current.
+
+Three failures were met on the way. With the run gate's pull-up halved
+and ``hold_b``'s drivers skewed for a fast release, ``hold_b`` rose weakly
+and the ring stopped up to 130 ps late after a window that the line closed
+(ss_hot). Its 56 um pull-up and the original skew of its first taper were
+kept. With the run_b driver at 168 um and 84 um, ``run`` fell 10.2 to
+10.5 ps after ``run_b`` rose at ss_hot, because the driver sped up on its
+lighter load and the copy did not. The driver's PMOS was cut to 144 um and
+the copy's first inverter widened to 24 um and 12 um, which holds both
+edges within about 5 ps. The third is in section 5.5.
+
 5 Drawn core
 ============
 
@@ -385,6 +439,15 @@ read 177 to 183 ps against 150 ps. The pre-roll capacitor was cut from 2 um
 to 1.4 um square and the PMOS that charges it for the ``fire_b`` rise
 widened from 4 to 5 um. The rearm delay at ss_hot became 145 ps, and the
 residual step stayed under 14 mV at tt and ff_hot.
+
+The rearm delay at ss_hot still read 147 ps. After a window that the
+delay line closed, ``hold_b`` took 313 ps to release from ``fire_b``
+rising (glitch_tune at vdd), so it was still high when the next trigger
+fell and the run gate waited on it. Skewed release stages on ``end_b``
+(a 16 um pull-up on ``fire_bb``), ``end`` (a 12 um pull-down) and
+``end_d`` (a 28 um pull-up) cut that release to about 234 ps, so ``hold_b``
+falls before the trigger. The rearm delay now equals the first pulse's
+trigger-to-run delay, 101 ps at ss_hot and ss_cold.
 
 5.6 Ring floor on the drawn core
 --------------------------------
