@@ -39,12 +39,15 @@ Xn3   line      s2           vss   vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1    $
 * ----------------------------------------------------------------------------
 * Glitch NOR with slope control
 * ----------------------------------------------------------------------------
-* The series devices set gate edges of about 150 ps (tt) so the switch opens
-* smoothly. The PMOS slope device sits on bias_p, so the pull-up is off in
-* standby while fire_b holds gate low.
-Xq1s  q1        bias_p       vdd   vdd  sg13_lv_pmos  w=24u   l=0.13u  ng=16   $ slope device, 150 ps rise into 50 fF
-Xq1   q2        fire_b       q1    vdd  sg13_lv_pmos  w=24u   l=0.13u  ng=16   $ same as the slope device
-Xq2   gate      line         q2    vdd  sg13_lv_pmos  w=24u   l=0.13u  ng=16   $ same as the slope device
+* The series devices set the gate's edges so the switch opens smoothly. The
+* PMOS slope device sits on bias_p, so the pull-up is off in standby while
+* fire_b holds gate low. A narrow pull-up opens later at ss_cold than at
+* ff_hot, which shortens the shortest glitch more than the longest. The
+* line loads of Xq2 and Xw2p and Xw2n keep the long glitch at the ff_hot
+* floor, so they are not trimmed for speed.
+Xq1s  q1        bias_p       vdd   vdd  sg13_lv_pmos  w=13.6u  l=0.13u  ng=16   $ slope device, narrow for the short glitch at ss_cold
+Xq1   q2        fire_b       q1    vdd  sg13_lv_pmos  w=13.6u  l=0.13u  ng=16   $ same as the slope device
+Xq2   gate      line         q2    vdd  sg13_lv_pmos  w=24u   l=0.13u  ng=16   $ sets the close against Xq4 on a slow line
 Xq3   gate      fire_b       q3    vss  sg13_lv_nmos  w=3u    l=0.13u  ng=2    $ closes gate on trigger rise
 Xq4   gate      line         q3    vss  sg13_lv_nmos  w=3u    l=0.13u  ng=2    $ closes gate at the end of the line delay
 Xq3s  q3        vdd          vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4    $ slope device, 120 ps fall at tt
@@ -52,24 +55,20 @@ Xq3s  q3        vdd          vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4    $
 * ----------------------------------------------------------------------------
 * Clamp drive
 * ----------------------------------------------------------------------------
-* gate_b = not(window and sense). window is the unsloped NOR of fire_b and
-* line, so gate_b rises one stage after either, while the sloped gate is
-* still over 0.75 V at every corner. The sense inverter trips near 0.6 V,
-* so gate_b lets go of the clamp only once gate is past the switch's
-* threshold.
-Xw1p  w1        fire_b       vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4    $ series pair
-Xw2p  window    line         w1    vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4    $ series pair
-Xw1n  window    fire_b       vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2    $ fast window close
-Xw2n  window    line         vss   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=2    $ fast window close
+* gate_b = not(fire and line_b), one stage after fire_b and line. The
+* pull-down is weak on purpose, so gate_b falls on about the gate's own
+* slope and crosses half supply shortly after gate does. A sharp release
+* one carrier period into the window raised the lines under 2 GHz. The
+* pull-ups are wide, so gate_b is back up before gate falls through the
+* switch's threshold at either close.
+Xw1p  fire      fire_b       vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4    $ starts the clamp release
+Xw1n  fire      fire_b       vss   vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2    $ half of the PMOS
+Xw2p  line_b    line         vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4    $ keeps the load on line, rises during the return
+Xw2n  line_b    line         vss   vss  sg13_lv_nmos  w=16u   l=0.13u  ng=4    $ fast clamp at the close by line
 
-Xg1p  sense_b   gate         vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ trips near 0.6 V, well over the switch threshold
-Xg1n  sense_b   gate         vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1    $ as the PMOS
-Xg2p  sense     sense_b      vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4    $ squares the sense edge
-Xg2n  sense     sense_b      vss   vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2    $ half of the PMOS
-
-Xc1p  gate_b    window       vdd   vdd  sg13_lv_pmos  w=48u   l=0.13u  ng=12   $ clamp on within 40 ps of the window close
-Xc2p  gate_b    sense        vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ follows gate down
-Xc1n  gate_b    window       cb    vss  sg13_lv_nmos  w=20u   l=0.13u  ng=4    $ series pair, releases the clamp soon after sense
-Xc2n  cb        sense        vss   vss  sg13_lv_nmos  w=20u   l=0.13u  ng=4    $ same as the upper device
+Xc1p  gate_b    line_b       vdd   vdd  sg13_lv_pmos  w=48u   l=0.13u  ng=12   $ clamp on within 40 ps of the close
+Xc2p  gate_b    fire         vdd   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4    $ clamp on at a close by fire_b
+Xc1n  gate_b    fire         cb    vss  sg13_lv_nmos  w=5u    l=0.13u  ng=2    $ slope of the release
+Xc2n  cb        line_b       vss   vss  sg13_lv_nmos  w=5u    l=0.13u  ng=2    $ same as the upper device
 
 .ends glitch

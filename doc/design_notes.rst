@@ -488,11 +488,15 @@ far, each from the pulse bench on the extracted core, are listed below.
 #. Pre-roll capacitor 1.7 um square with a 1.3 um discharge device (a
    pre-roll about 15% shorter): 24.5 mV at ss_hot with the old buffer.
 #. Buffer input 16 um and 8 um (the final form): 31 to 41 mV.
+#. Clamp released on the gate's slope (section 5.8): 28.2, 43.2, 33.8 and
+   -20.7 mV at tt, ss_cold, ss_hot and ff_hot.
 
-A clamp that lets go before ``gate`` reaches the switch's threshold would
-shorten the growing part, but the clamp must hold the switch's input until
-then (review finding R31), so the next attempt is a faster sense path. The
-row stays on the pending list as unmet.
+With the release of section 5.8 the step follows the release's strength
+and the gate's rise. A release that starts later lowers it, and the slower
+gate rise that holds the short glitch at ss_cold raises it there. On a
+12.8 um NOR pull-up at ss_cold, a 4 um release in place of 5 um gave 35
+and 28 mV against 42 and 42 mV (``benches/lines_core.sp``), and it is the
+next attempt. The row stays on the pending list as unmet.
 
 5.8 Lines under 2 GHz
 ---------------------
@@ -619,10 +623,143 @@ rises (``model`` bench).
    one read 14.8 dB and the one after a zero 18.5 dB at tt. ss_cold was not
    run, since the 8 um form already lost its 450 ps setting there.
 
-Both were taken back, and the clamp drive is as before. The next step is a
-release that loads ``gate`` no further: a ``gate_b`` fall started by the
-window through a slope device of its own, timed to cross half supply with
-``gate``, while the window keeps the fast rise at the close.
+Both were taken back.
+
+The clamp drive now starts the release from ``fire_b`` itself. ``gate_b``
+is the NAND of ``fire`` and ``line_b``, each one inverter from ``fire_b``
+and ``line``, and the window gate and the sense inverters are removed. Its
+pull-down is two 5 um devices in series, weak enough that ``gate_b``
+falls on about the gate's own slope. It crosses half supply 30 to 41 ps
+(tt) and 38 to 61 ps (ss_cold) after ``gate`` rises through it, against
+138 and 194 ps before. Its pull-ups (48 um on ``line_b``, 16 um on
+``fire``) bring it back up 97 to 110 ps before ``gate`` falls through half
+supply at both corners. Nothing new loads ``gate``.
+
+The design failures met on the way are listed below.
+
+#. The first drawing routed ``line_b`` beside ``line`` along the whole
+   row (8.7 fF), which slowed ``line`` at the close. A second order coupled
+   0.7 fF from ``fire_b`` onto ``glitch_tune``, and the kick on the tuned
+   starve's gate lengthened the delay line by 13 ps at tt. Both inverters
+   of the clamp drive now sit at the clamp end of the row, beside the NAND.
+#. With less load on ``line`` (the old window gate's 16 um and a 20 um
+   ``Xq2``), the long glitch at the ff_hot floor fell from 919 to 887 ps,
+   because a light ``line`` trips on a slow ``s2`` early. ``Xq2`` stays at
+   24 um and the line inverter at 8 um and 16 um, which restore the load.
+#. The gate opened earlier without the sense inverter, which lengthened
+   the short glitch at ss_cold to 458 ps. The NOR's pull-up is now
+   13.6 um, which delays the opening about three times more at ss_cold
+   than at ff_hot.
+
+The release was swept on the first form of the drive, with a 24 um NOR
+pull-up and fixed tune levels (``benches/lines_core.sp``, ss_cold, one
+after a one, line at 1.5 GHz): 4 um gave -21.9 dB and a step
+of 9 mV, 6 um -23.9 dB and 13 mV, 8 um -22.1 dB and 26 mV, 12 um -20.9 dB
+and 41 mV, 16 um -20.3 dB and 50 mV. A later release lowers the step and
+an earlier one raises it.
+
+The figures below are from the ``model`` bench on the extracted core, in
+dB under the highest line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pulse
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 450 ps, after a zero
+     - 32.2
+     - 24.6
+     - 26.2
+     - 24.9
+   * - 450 ps, after a one
+     - 22.5
+     - 23.1
+     - 26.5
+     - 26.0
+   * - 600 ps, after a zero
+     - 21.4
+     - 18.1
+     - 21.5
+     - 19.4
+   * - 600 ps, after a one
+     - 20.3
+     - 20.2
+     - 20.6
+     - 18.5
+   * - ``lines_transistor_db``
+     - 20.3
+     - 18.1
+     - 20.6
+     - 18.5
+
+The 600 ps setting now sets the row. The model did not follow the
+transistors: ``lowband_error_db`` reads 3.2 dB at ss_cold (1.7, 2.6 and
+1.2 dB at tt, ss_hot and ff_hot), over its 3 dB row, and
+``lines_error_db`` 4.4, 3.2, 1.3 and 1.2 dB, against 1 dB.
+
+The other figures of the extracted core after the change are given
+below (``pulse``, ``startup``, ``bandwidth`` and ``glitch`` benches). The
+energy at tt fell from 14.27 to 14.18 pJ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ``vpp_mv``
+     - 345.5
+     - 268.9
+     - 250.1
+     - 343.2
+   * - ``input_min_v``
+     - -0.100
+     - -0.082
+     - -0.122
+     - -0.124
+   * - ``leak_db``
+     - -34.7
+     - -34.4
+     - -35.1
+     - -30.2
+   * - ``step_mv``
+     - 28.2
+     - 43.2
+     - 33.8
+     - -20.7
+   * - ``stress_v``
+     - 1.41
+     - 1.18
+     - 1.27
+     - 1.50
+   * - ``startup_ps``
+     - 109.9
+     - 137.5
+     - 136.1
+     - 70.8
+   * - ``bw_ghz``
+     - 3.73
+     - 4.15
+     - 3.88
+     - 8.06
+   * - ``short_min_ps``
+     -
+     - 433.8
+     - 428.9
+     - 228.1
+   * - ``long_max_ps``
+     -
+     - 4920
+     - 3114
+     - 927.9
+
+No pulse was in error at any corner. The shortest glitch was 440 ps at
+ss_cold before and the longest 919 ps at ff_hot.
 
 5.9 Parallel builds
 -------------------

@@ -134,24 +134,20 @@ hs2  nmos  0.3u  0.13u  1   vdd      bias_p       s2   vss
 p3s  pmos  12u   0.13u  4   p3       bias_p       vdd  vdd
 p3   pmos  12u   0.13u  4   line     s2           p3   vdd
 n3   nmos  1.5u  0.13u  1   line     s2           vss  vss
-q1s  pmos  24u   0.13u  16  q1       bias_p       vdd  vdd
-q1   pmos  24u   0.13u  16  q2       fire_b       q1   vdd
+q1s  pmos  13.6u 0.13u  16  q1       bias_p       vdd  vdd
+q1   pmos  13.6u 0.13u  16  q2       fire_b       q1   vdd
 q2   pmos  24u   0.13u  16  gate     line         q2   vdd
 q3   nmos  3u    0.13u  2   gate     fire_b       q3   vss
 q4   nmos  3u    0.13u  2   gate     line         q3   vss
 q3s  nmos  8u    0.13u  4   q3       vdd          vss  vss
-w1p  pmos  8u    0.13u  4   w1       fire_b       vdd  vdd
-w2p  pmos  8u    0.13u  4   window   line         w1   vdd
-w1n  nmos  8u    0.13u  2   window   fire_b       vss  vss
-w2n  nmos  8u    0.13u  2   window   line         vss  vss
-g1p  pmos  2u    0.13u  1   sense_b  gate         vdd  vdd
-g1n  nmos  2u    0.13u  1   sense_b  gate         vss  vss
-g2p  pmos  8u    0.13u  4   sense    sense_b      vdd  vdd
-g2n  nmos  4u    0.13u  2   sense    sense_b      vss  vss
-c1p  pmos  48u   0.13u  12  gate_b   window       vdd  vdd
-c2p  pmos  2u    0.13u  1   gate_b   sense        vdd  vdd
-c1n  nmos  20u   0.13u  4   gate_b   window       cb   vss
-c2n  nmos  20u   0.13u  4   cb       sense        vss  vss
+w1p  pmos  8u    0.13u  4   fire     fire_b       vdd  vdd
+w1n  nmos  4u    0.13u  2   fire     fire_b       vss  vss
+w2p  pmos  8u    0.13u  4   line_b   line         vdd  vdd
+w2n  nmos  16u   0.13u  4   line_b   line         vss  vss
+c1p  pmos  48u   0.13u  12  gate_b   line_b       vdd  vdd
+c2p  pmos  16u   0.13u  4   gate_b   fire         vdd  vdd
+c1n  nmos  5u    0.13u  2   gate_b   fire         cb   vss
+c2n  nmos  5u    0.13u  2   cb       line_b       vss  vss
 """
 
 RING = """
@@ -903,9 +899,9 @@ def edge_chain(layout):
 def glitch(layout):
     parts = table(GLITCH)
 
-    # Clamp drive, sense, NOR and window
-    lower, upper, stubs = feed(layout, parts, "c2p c1p g2p g1p |gate q2 q1 q1s |fire_b |line w1p w2p",
-                               "c2n c1n g2n g1n |gate q4 q3 q3s |fire_b |line w1n w2n")
+    # Clamp drive and NOR
+    lower, upper, stubs = feed(layout, parts, "c2p c1p w2p |gate q2 q1 q1s |fire_b |line w1p",
+                               "c2n c1n w2n |gate q4 q3 q3s |fire_b |line w1n")
     logic = Pair(lower, upper, "pn")
 
     # Delay line and range capacitor
