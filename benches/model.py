@@ -34,28 +34,30 @@ RING_STOP = 4.2e-9
 # ----------------------------------------------------------------------------
 # Ring table
 # ----------------------------------------------------------------------------
-def ring_run(corner, ring_tune, devices):
+def ring_run(corner, ring_tune, devices, port):
     """A burst of the core, then the buffer's output stage driven by its
-    middle node: open, for the source, and loaded by the DC block, for the
-    pull-up and pull-down resistances."""
+    middle node: open, for the source, and loaded as in the pre-roll and as
+    in the window, for the pull-up and pull-down resistances and the lag of
+    the loaded edges, which start and stop then include."""
     mid = tables.inner_probe(corner, "buffer", "mid")
     name = f"ring_{ring_tune:.4f}"
     run = Run(name, Pins(ring_tune, trim.glitch_floor()),
               trigger_pwl([1], corner.vdd, low=1.5e-9), RING_STOP, [mid, "v(xcore.run_b)"])
     table = simulate(corner, run)
-    time, open_circuit, loaded = tables.run_buffer(corner, f"{name}/buffer", table["time"],
-                                                   table[mid])
+    time, open_circuit, loaded, window = tables.run_buffer(corner, f"{name}/buffer",
+                                                           table["time"], table[mid], port)
     run_b = np.interp(time, table["time"], table["v(xcore.run_b)"])
     row = tables.ring_row(time, open_circuit, run_b, corner.vdd)
     run_b_fall = measure.crossings(time, run_b, corner.vdd / 2, "fall")[0]
     run_b_rise = measure.crossings(time, run_b, corner.vdd / 2, "rise")[-1]
-    clamp = 1 / devices.conductance(devices.clamp, corner.vdd)
-    row["pull_up"], row["pull_down"] = tables.pull_resistances(time, loaded, row, run_b_fall,
-                                                                run_b_rise, devices.block, clamp)
+    row["pull_up"], row["pull_down"], lag = tables.buffer_fit(time, loaded, window, row, run_b_fall,
+                                                               run_b_rise, devices, port)
+    row["start"] += lag
+    row["stop"] += lag
     return row
 
 
-def ring_table(corner, devices):
+def ring_table(corner, devices, port):
     """Rows over the pin's range, then rows at the 4.3 GHz setting. A
     setting whose burst is too short to time has no row; where 4.3 GHz lies
     under the lowest timed row, rows are added halfway towards the highest
@@ -65,7 +67,7 @@ def ring_table(corner, devices):
     def add(ring_tune):
         ring_tune = round(float(ring_tune), 4)
         try:
-            rows[ring_tune] = ring_run(corner, ring_tune, devices)
+            rows[ring_tune] = ring_run(corner, ring_tune, devices, port)
         except MeasurementError as error:
             untimed.append(ring_tune)
             print(f"no ring row at {ring_tune:.3f} V: {error}", file=sys.stderr)
@@ -175,7 +177,7 @@ def bench():
     devices = tables.run_devices(corner)
     show("block_pf", 1e12 * devices.block)
 
-    ring, ring_rows = ring_table(corner, devices)
+    ring, ring_rows = ring_table(corner, devices, port)
     ring_tune = ring.tune_for(CARRIER)
     carrier = ring.at(ring_tune)
     show("ring_tune_v", ring_tune)

@@ -8,7 +8,7 @@ import numpy as np
 from scipy import optimize
 
 from outgap import measure
-from outgap.model import BIT_PERIOD, Carrier, Devices, Glitch, charge, source
+from outgap.model import BIT_PERIOD, Carrier, Devices, Glitch, charge, respond, source
 from outgap.spice import run_deck
 from outgap.waveform import MeasurementError, read_table
 
@@ -80,36 +80,51 @@ def ring_row(t, source, run_b, vdd):
             "fall": edge_time(t, source, low, high, "fall", burst[0], burst[-1])}
 
 
-def pull_resistances(t, loaded, row, run_b_fall, run_b_rise, farad, series, step=FIT_STEP):
-    """Pull-up and pull-down resistances of the buffer's output that best
-    give the output loaded by a capacitance and a series resistance, with the
-    row's source, over the burst and its tail."""
+def buffer_fit(t, loaded, window, row, run_b_fall, run_b_rise, devices, port, step=FIT_STEP):
+    """Pull-up and pull-down resistances of the buffer's output, and the lag
+    of its loaded edges behind the open ones, that best give both loaded
+    outputs with the row's source: the pre-roll's (the DC block into the
+    clamp, held on) and the window's (the DC block, the switch held on and
+    the port), over the burst and its tail."""
     carrier = Carrier(**row, pull_up=1.0, pull_down=1.0)
     end = run_b_rise + row["stop"] + FIT_TAIL
     if t[0] > run_b_fall or t[-1] < end:
-        raise MeasurementError("the loaded run does not hold the burst and its tail")
+        raise MeasurementError("the loaded runs do not hold the burst and its tail")
     time = np.arange(run_b_fall, end, step)
-    volts, high = source(time, carrier, run_b_fall + row["start"], run_b_rise + row["stop"])
-    target = np.interp(time, t, loaded)
+    pre_roll = np.interp(time, t, loaded)
+    opened = np.interp(time, t, window)
+    clamp = 1 / devices.conductance(devices.clamp, devices.gate_volts[-1])
+    gate = np.full(time.size, devices.gate_volts[-1])
 
-    def error(logs):
-        up, down = np.exp(logs)
-        return charge(time, volts, high, up, down, farad, series) - target
+    def error(values):
+        up, down = np.exp(values[:2])
+        lag = values[2] * 1e-12
+        volts, high = source(time, carrier, run_b_fall + row["start"] + lag,
+                             run_b_rise + row["stop"] + lag)
+        first = charge(time, volts, high, up, down, devices.block, clamp) - pre_roll
+        states = respond(time - time[0], volts, np.where(high, up, down), gate, np.zeros(time.size),
+                         devices, port, step)
+        return np.concatenate((first, states[:, 0] - opened))
 
-    fit = optimize.least_squares(error, np.log([100.0, 100.0]), bounds=(np.log(1.0), np.log(1e5)))
+    fit = optimize.least_squares(error, [np.log(100.0), np.log(100.0), 0.0],
+                                 bounds=([np.log(1.0), np.log(1.0), -50.0],
+                                         [np.log(1e5), np.log(1e5), 50.0]))
     if not fit.success:
-        raise MeasurementError(f"the buffer's resistance fit failed: {fit.message}")
-    return tuple(float(value) for value in np.exp(fit.x))
+        raise MeasurementError(f"the buffer's fit failed: {fit.message}")
+    up, down = np.exp(fit.x[:2])
+    return float(up), float(down), float(fit.x[2] * 1e-12)
 
 
-def buffer_deck(text, header, vdd, time, mid, outfile, points=PWL_POINTS):
+def buffer_deck(text, header, vdd, time, mid, outfile, port, points=PWL_POINTS):
     """The buffer's output stage as the netlist draws it, driven by the
-    middle node of a core run: open, and loaded as in the pre-roll by the DC
-    block and the clamp, held on."""
+    middle node of a core run: open, loaded as in the pre-roll by the DC
+    block and the clamp, held on, and loaded as in the window by the DC
+    block, the switch, held on, and the port."""
     up = find_device(text, "sg13_lv_pmos", "mid", ("drive", "vdd"))
     down = find_device(text, "sg13_lv_nmos", "mid", ("drive", "vss"))
     block = find_capacitor(text, "sw_in", "drive")
     clamp = find_device(text, "sg13_lv_nmos", "gate_b", ("sw_in", "vss"))
+    switch = find_device(text, "sg13_lv_nmos", "gate", ("sw_in", "rf_out"))
     stride = max(1, len(time) // points)
     pwl = " ".join(f"{a:.6e} {b:.5f}" for a, b in zip(time[::stride], mid[::stride]))
     return f"""* outgap model buffer
@@ -122,11 +137,18 @@ Xloadup    load   mid   vdd  vdd  sg13_lv_pmos {up}
 Xloaddown  load   mid   0    0    sg13_lv_nmos {down}
 Xblock     far    load  cap_cmim {block}
 Xclamp     far    vdd   0    0    sg13_lv_nmos {clamp}
+Xwindowup  window mid   vdd  vdd  sg13_lv_pmos {up}
+Xwindowdn  window mid   0    0    sg13_lv_nmos {down}
+Xwblock    wfar   window cap_cmim {block}
+Xwswitch   wfar   vdd   wout 0    sg13_lv_nmos {switch}
+Lwport     wout   wloss {port.henry}
+Rwloss     wloss  0     {port.loss}
+Rwport     wout   0     {port.ohm}
 .control
 set wr_vecnames
 set wr_singlescale
 tran {ENTRY_STEP} {time[-1]:.6e}
-wrdata {outfile} v(open) v(load)
+wrdata {outfile} v(open) v(load) v(window)
 .endc
 .end
 """
@@ -373,16 +395,17 @@ def run_devices(corner):
     return read_devices(folder / "devices", text)
 
 
-def run_buffer(corner, name, time, mid):
-    """Open-circuit and loaded outputs of the buffer's output stage."""
+def run_buffer(corner, name, time, mid, port):
+    """Open-circuit, pre-roll and window outputs of the buffer's output
+    stage."""
     folder = corner.folder / name
     outfile = folder / "buffer.txt"
     if outfile.exists():
         outfile.unlink()
     text = corner.netlist.read_text(errors="replace")
-    run_deck(folder, buffer_deck(text, corner.header, corner.vdd, time, mid, outfile))
+    run_deck(folder, buffer_deck(text, corner.header, corner.vdd, time, mid, outfile, port))
     table = read_table(outfile)
-    return table["time"], table["v(open)"], table["v(load)"]
+    return table["time"], table["v(open)"], table["v(load)"], table["v(window)"]
 
 
 def inner_probe(corner, block, net):

@@ -88,20 +88,37 @@ def test_ring_row_needs_run_b_edges():
         tables.ring_row(t, source, VDD * edge(t, 1e-9, False), VDD)
 
 
-@pytest.mark.parametrize("pull_up, pull_down", [(80.0, 200.0), (200.0, 80.0)])
-def test_pull_resistances_of_a_known_buffer(pull_up, pull_down):
+def buffer_parts():
+    from outgap import model
+    devices = model.Devices(1e-12, 2e-15, 3e-15, 3e-15, gate_volts=np.array([0.0, 0.4, VDD]),
+                            switch=np.array([0.0, 0.0, 0.03]), clamp=np.array([0.0, 0.0, 1 / 30]),
+                            cap_volts=np.array([0.0, VDD]), switch_input_cap=np.zeros(2),
+                            switch_output_cap=np.zeros(2), clamp_cap=np.zeros(2))
+    return devices, model.Port(2e-9, 15, 4.3e9, 50)
+
+
+@pytest.mark.parametrize("pull_up, pull_down, lag", [(80.0, 200.0, 8e-12), (200.0, 80.0, -5e-12)])
+def test_buffer_fit_of_a_known_buffer(pull_up, pull_down, lag):
+    """Both loaded outputs made by the model's own circuit from a known
+    buffer give back its resistances and lag."""
+    from outgap import model
     t, source, run_b = ring_signals()
     row = tables.ring_row(t, source, run_b, VDD)
-    farad = 1e-12
-    from outgap import model
-    volts, high = model.source(t, model.Carrier(**row, pull_up=1.0, pull_down=1.0),
-                               1.0e-9 + row["start"], 2.5e-9 + row["stop"])
-    loaded = model.charge(t, volts, high, pull_up, pull_down, farad, 30.0)
-    found = tables.pull_resistances(t, loaded, row, 1.0e-9, 2.5e-9, farad, 30.0)
-    assert found == pytest.approx((pull_up, pull_down), rel=0.02)
+    devices, port = buffer_parts()
+    carrier = model.Carrier(**row, pull_up=1.0, pull_down=1.0)
+    grid = np.arange(0.0, 3.0e-9, tables.FIT_STEP)
+    volts, high = model.source(grid, carrier, 1.0e-9 + row["start"] + lag, 2.5e-9 + row["stop"] + lag)
+    resistance = np.where(high, pull_up, pull_down)
+    loaded = model.charge(grid, volts, high, pull_up, pull_down, devices.block, 30.0)
+    window = model.respond(grid, volts, resistance, np.full(grid.size, VDD), np.zeros(grid.size),
+                           devices, port, tables.FIT_STEP)[:, 0]
+    found = tables.buffer_fit(grid, loaded, window, row, 1.0e-9, 2.5e-9, devices, port)
+    assert found[:2] == pytest.approx((pull_up, pull_down), rel=0.02)
+    assert found[2] == pytest.approx(lag, abs=0.5e-12)
+    short = grid < 2.6e-9
     with pytest.raises(MeasurementError):
-        tables.pull_resistances(t[t < 2.6e-9], loaded[t < 2.6e-9], row, 1.0e-9, 2.5e-9, farad,
-                                30.0)
+        tables.buffer_fit(grid[short], loaded[short], window[short], row, 1.0e-9, 2.5e-9, devices,
+                          port)
 
 
 # ----------------------------------------------------------------------------
