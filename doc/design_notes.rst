@@ -1120,3 +1120,55 @@ the patched copy: the OOK rejection with the 450 ps glitch reads 19.9,
 fails at ss_cold, where the circuit reads 15.0 dB. The sharp closing adds
 low-band energy where the glitch is slowest (ss_cold) and, by ending the
 pulse sooner, removes some at tt.
+
+8.6 Lines under 2 GHz
+---------------------
+
+The ``model`` bench holds the model to the transistor pulse pair at the
+lines of the OOK train under 2 GHz (``lines_error_db``, 1 dB or less, the
+largest error in line rejection over both pulses at both glitch
+settings), and prints the pulse energy of both (``energy_error_pct``).
+With the clamp released on the gate's slope (section 5.8) the worst
+transistor pulse is the 600 ps one, 18 to 22 dB under the peak, and the
+450 ps pulses lie 22 to 31 dB down. The model's errors on the 600 ps
+pulses are 0.1 to 1.3 dB, and on the 450 ps pulses up to 4.4 dB. Three
+attempts were made, each on the extracted core. The second and third ran
+in ``benches/model_lines.py``, which takes the same tables as the
+``model`` bench and scales and shifts the buffer's source
+(``python3 benches/model_lines.py --corner ss_cold --glitch 1.0857 0.8665``).
+
+#. The buffer's resistances were fitted to the output loaded as in the
+   pre-roll only. A second load, the DC block into the switch held on and
+   the port, now joins the fit, with a lag of the loaded edges behind the
+   open ones. ``lines_error_db`` went from 3.99, 3.25, 3.09 and 1.35 dB to
+   1.98, 4.41, 2.90 and 1.33 dB at tt, ss_cold, ss_hot and ff_hot, and
+   ``lowband_error_db`` from 1.55, 2.61, 2.88 and 1.31 dB to 0.86, 1.28,
+   1.74 and 1.29 dB. The fit is kept.
+#. The source resistances scaled by 0.85 and 0.7, so that the model's
+   pulses carry the transistors' energy at ss_cold (0.7 gives +1 to
+   +11%): the worst line error there fell from 4.41 to 3.34 dB, and at tt
+   it stayed at 1.79 to 2.07 dB.
+#. The source's edges moved 10 and 20 ps earlier, which is how far the
+   model's ``drive`` lagged the transistors' at ss_cold (19 degrees at
+   4.3 GHz, against 10 at tt): with the resistance scaled by 0.7 the worst
+   error at ss_cold fell to 1.79 dB, but at tt it rose to 2.7 to 3.8 dB.
+
+The lines of the 450 ps pulses come from the opening and the close of a
+burst of two periods, which nearly cancel at 1.5 GHz, so 10 ps of timing
+moves them by 2 to 4 dB. A model that holds them to 1 dB needs the
+carrier's phase against the gate to a few picoseconds at every corner.
+The row stays unmet and is in the pending list with these figures.
+
+The model's pulses carry 13 to 18% less energy than the transistors' at
+tt, 37 to 42% less at ss_cold and ss_hot, and 39 to 47% more at ff_hot
+(model bench, extracted core), which is the r.m.s. difference of 27% less
+voltage at ss_cold and 17% more at ff_hot found on the long train. The
+buffer is modelled as a square wave behind two resistances, and one pair
+of resistances can't give both the pre-roll's charging and the window's
+swing. The output stage is a pair of transistors that the pre-roll's low
+load drives into saturation, so the fit takes resistances of 241 to
+334 ohm at ss, about twice their value in triode, and those give too
+little swing into the window's higher load. At ff_hot the fit takes
+63 ohm for the pull-up and gives too much. The line rejection and the
+bandwidth are ratios within one pulse and do not follow the energy,
+which is why the OOK rejection agrees while the energy does not.
