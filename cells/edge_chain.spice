@@ -115,7 +115,7 @@ Xd1n  fire_c    fire_a    vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1    $ ha
 * block's time constant (1.8 from ff_hot to ss_hot) better than minimum-length
 * gates (2.1), and the pre-roll stays over 3.5 time constants at every corner.
 Xrp   fire_r    fire_c    vdd   vdd  sg13_lv_pmos  w=7u    l=0.5u   ng=1    $ fire_b rise, back before the next trigger at ss
-Xrn   fire_r    fire_c    vss   vss  sg13_lv_nmos  w=0.9u  l=0.5u   ng=1    $ fire_b fall, sets the pre-roll with the MIM
+Xrn   fire_r    fire_c    vss   vss  sg13_lv_nmos  w=0.85u l=0.5u   ng=1    $ fire_b fall, sets the pre-roll with the MIM
 Xrc   fire_r    vss       cap_cmim   w=1.7u  l=1.7u                         $ with its wire, sets the pre-roll
 
 * ----------------------------------------------------------------------------

@@ -68,7 +68,7 @@ Xw2n  line_b    line         vss   vss  sg13_lv_nmos  w=16u   l=0.13u  ng=4    $
 
 Xc1p  gate_b    line_b       vdd   vdd  sg13_lv_pmos  w=48u   l=0.13u  ng=12   $ clamp on within 40 ps of the close
 Xc2p  gate_b    fire         vdd   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4    $ clamp on at a close by fire_b
-Xc1n  gate_b    fire         cb    vss  sg13_lv_nmos  w=5u    l=0.13u  ng=2    $ slope of the release
-Xc2n  cb        line_b       vss   vss  sg13_lv_nmos  w=5u    l=0.13u  ng=2    $ same as the upper device
+Xc1n  gate_b    fire         cb    vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2    $ slope of the release, later and softer than 5 um
+Xc2n  cb        line_b       vss   vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2    $ same as the upper device
 
 .ends glitch

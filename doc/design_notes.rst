@@ -498,6 +498,116 @@ gate rise that holds the short glitch at ss_cold raises it there. On a
 and 28 mV against 42 and 42 mV (``benches/lines_core.sp``), and it is the
 next attempt. The row stays on the pending list as unmet.
 
+5.7.1 Release strength and pre-roll
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The step has two parts. The buffer's output mean is still rising when the
+switch opens, by about 100 mV a carrier period at ss_cold and tt and 30 mV
+at ff_hot, because the ring's swing and duty settle over several periods.
+The DC block lags it, so the switch's input opens with a positive offset
+of about 30 mV at tt and ss_cold. The clamp's release then weights the
+first period toward its end, which adds a term that follows the carrier's
+phase at the opening. That term is small at ss_cold and large at ss_hot
+and ff_hot, where it is negative. The ring held off (ring tune at 0 V)
+gives under 4 mV, so feedthrough from ``gate`` and ``gate_b`` is not the
+source.
+
+A weaker release shrinks the phase term. Below 4 um it gained nothing more
+at ss_cold (3.5 um gave the same 36 mV). A larger clamp (40 um) lowered
+the clamped offset but raised the step at ss_cold to 42 mV. The pre-roll
+was lengthened with a narrower discharge device (``Xrn``), because the
+MIM alone moved it by only 7 ps at ss_cold for 25% more area.
+
+The pre-roll has a hard limit at ss_hot. ``hold_a`` follows ``fire_b``
+by two stages, and a trigger that rises while ``hold_a`` is still high
+stops the ring. With the 1 ns trigger of the pulse bench, a 0.65 um
+``Xrn`` (``fire_b`` 900 ps after ``run`` at ss_hot) stopped the ring as
+``gate`` opened, and the swing fell to 119 mVpp. At 0.75 um (845 ps) the
+ring still ran. The final 0.85 um gives 803 ps, against 786 ps before.
+
+The attempts, each from the pulse bench on the extracted core, are listed
+in the table below in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Release, ``Xrn``
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 5 um, 0.9 um (before)
+     - 27.9
+     - 44.8
+     - 34.9
+     - -20.1
+   * - 4 um, 0.65 um
+     - not run
+     - 33.0
+     - ring stopped
+     - -2.0
+   * - 4 um, 0.85 um (final)
+     - 34.4
+     - 34.5
+     - 35.2
+     - -26.0
+
+The final form lowers the worst corner from 44.8 to 35.2 mV and moves tt
+from 27.9 to 34.4 mV, so the row is still unmet and stays on the pending
+list. Meeting it needs the buffer's output mean to settle within the
+pre-roll, or more time between the end of the pre-roll and the trigger's
+rise at ss_hot.
+
+The other figures of the final form on the extracted core are given
+below (``pulse``, ``model``, ``rearm`` and ``glitch`` benches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ``vpp_mv``
+     - 326.4
+     - 270.3
+     - 258.2
+     - 333.6
+   * - ``input_min_v``
+     - -0.100
+     - -0.082
+     - -0.105
+     - -0.125
+   * - ``leak_db``
+     - -33.1
+     - -35.3
+     - -35.9
+     - -28.7
+   * - ``lines_transistor_db``
+     - 18.7
+     - 19.4
+     - 20.1
+     - 19.2
+   * - ``run_delay_ps``
+     -
+     - 100.6
+     - 99.3
+     -
+   * - ``short_min_ps``
+     -
+     - 430.8
+     - 426.3
+     - 225.7
+   * - ``long_max_ps``
+     -
+     - 4909
+     - 3122
+     - 915.0
+
+No pulse was in error at any corner. Before the change the same glitch
+bench gave 913.8 ps for the longest glitch at ff_hot.
+
 5.8 Lines under 2 GHz
 ---------------------
 
@@ -628,8 +738,8 @@ Both were taken back.
 The clamp drive now starts the release from ``fire_b`` itself. ``gate_b``
 is the NAND of ``fire`` and ``line_b``, each one inverter from ``fire_b``
 and ``line``, and the window gate and the sense inverters are removed. Its
-pull-down is two 5 um devices in series, weak enough that ``gate_b``
-falls on about the gate's own slope. It crosses half supply 30 to 41 ps
+pull-down is two 5 um devices in series (4 um since section 5.7.1),
+weak enough that ``gate_b`` falls on about the gate's own slope. It crosses half supply 30 to 41 ps
 (tt) and 38 to 61 ps (ss_cold) after ``gate`` rises through it, against
 138 and 194 ps before. Its pull-ups (48 um on ``line_b``, 16 um on
 ``fire``) bring it back up 97 to 110 ps before ``gate`` falls through half

@@ -112,7 +112,7 @@ n2n  nmos  2u    0.13u  1    n1        active    vss  vss
 d1p  pmos  2u    0.13u  1    fire_c    fire_a    vdd  vdd
 d1n  nmos  1u    0.13u  1    fire_c    fire_a    vss  vss
 rp   pmos  7u    0.5u   1    fire_r    fire_c    vdd  vdd
-rn   nmos  0.9u  0.5u   1    fire_r    fire_c    vss  vss
+rn   nmos  0.85u 0.5u   1    fire_r    fire_c    vss  vss
 rc   cmim  1.7u  1.7u   -    fire_r    vss
 d3p  pmos  4u    0.13u  2    fire_s    fire_r    vdd  vdd
 d3n  nmos  2u    0.13u  1    fire_s    fire_r    vss  vss
@@ -146,8 +146,8 @@ w2p  pmos  8u    0.13u  4   line_b   line         vdd  vdd
 w2n  nmos  16u   0.13u  4   line_b   line         vss  vss
 c1p  pmos  48u   0.13u  12  gate_b   line_b       vdd  vdd
 c2p  pmos  16u   0.13u  4   gate_b   fire         vdd  vdd
-c1n  nmos  5u    0.13u  2   gate_b   fire         cb   vss
-c2n  nmos  5u    0.13u  2   cb       line_b       vss  vss
+c1n  nmos  4u    0.13u  2   gate_b   fire         cb   vss
+c2n  nmos  4u    0.13u  2   cb       line_b       vss  vss
 """
 
 RING = """
