@@ -1,6 +1,6 @@
 # OUTGAP
 
-OUTGAP is a gated-ring impulse-radio UWB pulse generator for the transmit path of a wearable biotelemetry chip, built as a hard macro on IHP SG13G2 with sg13_lv devices (1.14 to 1.26 V, 0 to 70 C). Each falling edge of `trigger` starts a three-stage current-starved ring oscillator, gated by one series PMOS switch in its carrier stage. A two-inverter buffer holds `drive` at vss while the ring is stopped and drives the 4.0 to 4.6 GHz carrier through a 1 pF MIM DC block into one series NMOS. During a pre-roll the DC block charges to the carrier's mean through a clamp, and then the switch opens on a zero-mean carrier under a NOR glitch of 450 to 900 ps, so the burst leaves the 50 ohm port with a smooth envelope. A 2 nH shunt inductor at the port (outside the core) forms a high-pass with the DC block. The core is a hand-written ngspice netlist in `cells/`, drawn by one klayout.db script in `layout/`.
+OUTGAP is a gated-ring impulse-radio UWB pulse generator for the transmit path of a wearable biotelemetry chip, built as a hard macro on IHP SG13G2 with sg13_lv devices (1.14 to 1.26 V, 0 to 70 C). Each falling edge of `trigger` starts a three-stage current-starved ring oscillator, gated by one series PMOS switch in its carrier stage. A two-inverter buffer holds `drive` at vss while the ring is stopped and drives the 4.0 to 4.6 GHz carrier through a 1 pF MIM DC block into one series NMOS. During a pre-roll the DC block charges to the carrier's mean through a clamp. The switch then opens under a NOR glitch of 450 to 900 ps while the clamp lets go on the glitch's own slope, so the burst leaves the 50 ohm port with a smooth envelope and its lines under 2 GHz stay low. A 2 nH shunt inductor at the port (outside the core) forms a high-pass with the DC block. The core is a hand-written ngspice netlist in `cells/`, drawn by one klayout.db script in `layout/`.
 
 ```
                          run, run_b                 carrier             drive
