@@ -9,7 +9,7 @@
 * 4.0 GHz at ff_hot, and the glitch's keeps the delay line's starve device
 * in strong inversion at ss_cold. The README and datasheet quote these lines.
 .param ring_floor   = 0.475
-.param glitch_floor = 0.60
+.param glitch_floor = 0.52
 
 * ----------------------------------------------------------------------------
 * Sources

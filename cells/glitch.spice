@@ -7,21 +7,21 @@
 * ----------------------------------------------------------------------------
 * Delay line, first stage
 * ----------------------------------------------------------------------------
-Xp1s  p1        bias_p       vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2    $ starve, wide for a short fixed delay
-Xp1   s1        fire_b       p1    vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2    $ same as the starve
+Xp1s  p1        bias_p       vdd   vdd  sg13_lv_pmos  w=32u   l=0.13u  ng=8    $ starve, wide for a short fixed delay
+Xp1   s1        fire_b       p1    vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2    $ switch, light load on fire_b
 Xn1   s1        fire_b       vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1    $ fast return of s1
 
 * ----------------------------------------------------------------------------
 * Delay line, tuned middle stage
 * ----------------------------------------------------------------------------
-* Minimum length on the tune starve is deliberate. Its halo raises the
-* threshold, which gives the wide current ratio between vdd and the 0.60 V
-* glitch floor that the ff_hot long glitch needs.
-Xp2s  p2        bias_p       vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2    $ sized for t_return with the range cap
-Xp2   s2        s1           p2    vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2    $ same as the starve
-Xn2   s2        s1           n2    vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1    $ switch, wider than the starve
-Xn2s  n2        glitch_tune  vss   vss  sg13_lv_nmos  w=1.4u  l=0.13u  ng=1    $ short glitch under 450 ps at ss, drawn
-Xcr   s2        r2           cap_cmim   w=5u    l=5u                           $ about 40 fF sets the long range
+* The tuned starve runs close to threshold at the glitch floor, where its
+* current spreads most under mismatch, so it has a long gate. The wide
+* switch keeps the switch's own spread out of the timing.
+Xp2s  p2        bias_p       vdd   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4    $ t_return with the range cap at ss_cold
+Xp2   s2        s1           p2    vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2    $ switch of the return
+Xn2   s2        s1           n2    vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2    $ switch, wide against the tuned starve
+Xn2s  n2        glitch_tune  vss   vss  sg13_lv_nmos  w=2.28u l=1u     ng=1    $ 2.3 um2 of gate for matching near the floor
+Xcr   s2        r2           cap_cmim   w=4.8u  l=4.8u                          $ about 37 fF, places the long range
 Xnr   r2        range        vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1    $ range switch, 1 kohm is fast enough
 
 * In standby bias_p sits at vdd and cuts every PMOS starve, so this follower
@@ -32,9 +32,9 @@ Xhs2  vdd       bias_p       s2    vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1    $
 * ----------------------------------------------------------------------------
 * Delay line, output stage
 * ----------------------------------------------------------------------------
-Xp3s  p3        bias_p       vdd   vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=4    $ high trip point on the slow s2 fall
-Xp3   line      s2           p3    vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=4    $ same as the starve
-Xn3   line      s2           vss   vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1    $ line return within t_return
+Xp3s  p3        bias_p       vdd   vdd  sg13_lv_pmos  w=48u   l=0.13u  ng=12   $ high trip point on the slow s2 fall
+Xp3   line      s2           p3    vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=4    $ switch, high trip point with Xn3
+Xn3   line      s2           vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1    $ weak, line return within t_return
 
 * ----------------------------------------------------------------------------
 * Glitch NOR with slope control

@@ -114,7 +114,7 @@ The core has the eight pins below. Digital pins swing from vss to vdd.
      - Gate of the ring's NMOS starve devices. Sets the carrier.
    * - glitch_tune
      - analog in, DC
-     - 0.60 V to vdd
+     - 0.52 V to vdd
      - Gate of the delay line's tuned starve device. Sets the glitch.
    * - rf_out
      - RF out
@@ -150,7 +150,7 @@ the floors, sources, wake-up time and port network once, in
    * - Ring floor (lowest ``ring_tune``)
      - 0.475 V
    * - Glitch floor (lowest ``glitch_tune``)
-     - 0.60 V
+     - 0.52 V
    * - Tune pin source
      - 10 kohm, DC. Each tune pin draws gate leakage only, under 1 uA.
        ``ring_tune`` carries a 5 pF MIM inside the core, so a new setting

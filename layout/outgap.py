@@ -121,19 +121,19 @@ d4n  nmos  8u    0.13u  4    fire_b    fire_s    vss  vss
 """
 
 GLITCH = """
-p1s  pmos  4u    0.13u  2   p1       bias_p       vdd  vdd
+p1s  pmos  32u   0.13u  8   p1       bias_p       vdd  vdd
 p1   pmos  4u    0.13u  2   s1       fire_b       p1   vdd
 n1   nmos  1u    0.13u  1   s1       fire_b       vss  vss
-p2s  pmos  4u    0.13u  2   p2       bias_p       vdd  vdd
+p2s  pmos  16u   0.13u  4   p2       bias_p       vdd  vdd
 p2   pmos  4u    0.13u  2   s2       s1           p2   vdd
-n2   nmos  2u    0.13u  1   s2       s1           n2   vss
-n2s  nmos  1.4u  0.13u  1   n2       glitch_tune  vss  vss
-cr   cmim  5u    5u     -   s2       r2
+n2   nmos  4u    0.13u  2   s2       s1           n2   vss
+n2s  nmos  2.28u 1u     1   n2       glitch_tune  vss  vss
+cr   cmim  4.8u  4.8u   -   s2       r2
 nr   nmos  1u    0.13u  1   r2       range        vss  vss
 hs2  nmos  0.3u  0.13u  1   vdd      bias_p       s2   vss
-p3s  pmos  12u   0.13u  4   p3       bias_p       vdd  vdd
+p3s  pmos  48u   0.13u  12  p3       bias_p       vdd  vdd
 p3   pmos  12u   0.13u  4   line     s2           p3   vdd
-n3   nmos  1.5u  0.13u  1   line     s2           vss  vss
+n3   nmos  1u    0.13u  1   line     s2           vss  vss
 q1s  pmos  13.6u 0.13u  16  q1       bias_p       vdd  vdd
 q1   pmos  13.6u 0.13u  16  q2       fire_b       q1   vdd
 q2   pmos  24u   0.13u  16  gate     line         q2   vdd
@@ -906,6 +906,9 @@ def glitch(layout):
 
     # Delay line and range capacitor
     below, above = named(layout, parts, "n2s n2 nr hs2 n3 n1"), named(layout, parts, "p2s p2 p3s p3 p1s p1")
+
+    # The output and first stages sit under their PMOS, so fire_b and line stay short
+    parts["n3"].x, parts["n1"].x = parts["p3"].x, parts["p1"].x
     shift = stubs["fire_b"] - COLUMN - max(one.x + one.width for one in below + above)
     for device in below + above:
         device.x += shift

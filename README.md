@@ -34,7 +34,7 @@ The conditions below are set once in `benches/conditions.spice`, which every ben
 | Condition | Value |
 |---|---|
 | Ring floor (lowest ring_tune) | 0.475 V |
-| Glitch floor (lowest glitch_tune) | 0.60 V |
+| Glitch floor (lowest glitch_tune) | 0.52 V |
 | Tune pin source | 10 kohm, DC. Each tune pin draws gate leakage only, under 1 uA. |
 | Digital pin source | 50 ohm, 100 ps edges |
 | Trigger low time | The glitch plus 100 ps or more |
