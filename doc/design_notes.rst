@@ -253,6 +253,50 @@ window closes only about 200 ps before the next trigger and the DC block
 discharges slowly through the buffer's 12 um NMOS. The residual step stayed
 within 22 mV there.
 
+3.6 Glitch range under mismatch
+-------------------------------
+
+With ten mismatch samples the drawn core's long-range maximum at ff_hot
+read 788 to 1043 ps (sigma 71.5 ps) against 900 ps, and its short-range
+maximum 570 to 753 ps against 600 ps, after the clamp and ring changes of
+sections 4.1 and 5.8 (glitch bench on the extracted core). Near the
+0.60 V floor the 1.4 um by 0.13 um tuned starve sat close to threshold,
+where its current spreads most. It is now 2.28 um by 1 um, about 13 times
+the gate area, so its threshold spread is about 3.6 times smaller, and the
+floor is 0.52 V. The wider starves of the first two stages (32 and 16 um),
+the 4 um switch and the 48 um starve of the output stage keep the rest of
+the line fast, so the tuned stage sets the delay and the range capacitor
+(4.8 um square) places the long range. A weak output pull-down (1 um)
+keeps the line's trip point high on the slow fall of ``s2``. The figures
+below are from the clean-clone run on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal, worst corner
+     - Ten samples
+     - Limit, goal
+   * - Shortest glitch, short range (ps)
+     - 361.2 (ss_hot)
+     - 315.0 to 329.3 (ss_cold)
+     - 450, 427.5
+   * - Shortest glitch, long range (ps)
+     - 510.0 (ss_hot)
+     - 445.8 to 459.8 (ss_cold)
+     - 650, 617.5
+   * - Longest glitch, short range (ps)
+     - 693.3 (ff_hot)
+     - 678.3 to 734.4 (ff_hot)
+     - 600, 630
+   * - Longest glitch, long range (ps)
+     - 1019 (ff_hot)
+     - 996.2 to 1088 (ff_hot)
+     - 900, 945
+
+The wider first and output stages put about 80 um more PMOS gate on
+``bias_p``, and the energy at tt stays at 12.77 pJ.
+
 4 Energy
 ========
 
