@@ -1275,6 +1275,17 @@ fails at ss_cold, where the circuit reads 15.0 dB. The sharp closing adds
 low-band energy where the glitch is slowest (ss_cold) and, by ending the
 pulse sooner, removes some at tt.
 
+After the clamp was made to let go on the gate's slope (section 5.8), the
+model's OOK rejection rose to 20.2 dB or more at every corner, and neither
+fault is caught any more. In the clean-clone run the bypassed slope devices
+gave 18.4, 23.3, 18.4 and 20.4 dB at tt, ss_cold, ss_hot and ff_hot, and the
+pull-down past its slope device 24.0, 20.9, 19.7 and 21.4 dB. Both stay in
+the configuration as listed misses. A third fault,
+``pre_roll_discharge_ten_times_wide``, enters the pre-roll's discharge
+device as 8.5 um for 0.85 um, so ``fire_b`` falls early and the switch
+opens before the DC block has charged. The model's OOK rejection then
+reads 8.1 dB at ss_cold against 15 dB, and the fault is caught.
+
 8.6 Lines under 2 GHz
 ---------------------
 
