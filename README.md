@@ -43,54 +43,64 @@ The conditions below are set once in `benches/conditions.spice`, which every ben
 
 ## 3 Results
 
-The figures below come from the clean-clone run of `.ci/run` of 2026-12-22 that carried the behavioural model (`signoff run signoff/outgap.toml`), over the four locked corners. The transistor figures are from the extracted layout: Magic's extraction of the drawn core with the fingers of each transistor joined (`make extract`), joining wires and decoupling included. The model figures are from the behavioural model, whose tables the `model` bench makes from the same extracted core at each corner (design notes, section 8). The verdict of that run is SIGNOFF OPEN, not a sign-off: the own row on the residual step is unmet, and it is in `signoff/pending` with its reason. The datasheet, `doc/datasheet.rst`, gathers these figures with the pins, conditions, curves and the drawn core. The low tune figures are taken at the lowest ring tune whose carrier is valid, which is the 0.475 V floor at ff_hot.
+The figures below come from the clean-clone run of `.ci/run` of 2026-12-22 at this revision (`signoff run signoff/outgap.toml`), over the four locked corners. The transistor figures are from the extracted layout: Magic's extraction of the drawn core with the fingers of each transistor joined (`make extract`), joining wires and decoupling included. The model figures are from the behavioural model, whose tables the `model` bench makes from the same extracted core at each corner (design notes, section 8). The verdict of that run is SIGNOFF OPEN, not a sign-off. Two own rows are unmet (the residual step and the model's error at the OOK lines), three goals are missed and two planted faults are missed, and each is in `signoff/pending` with its reason. The datasheet, `doc/datasheet.rst`, gathers these figures with the pins, conditions, curves and the drawn core. The low tune figures are taken at the lowest ring tune whose carrier is valid.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
-|---|---|---|---|---|---|---|
-| function_tt, function (bits in error) | 0 | 0 | 0 | 0 | 0 | pulse |
-| function_mismatch (10 samples at tt) | 0 | 0 in each | | | | pulse |
-| output_swing (mVpp) | 100 or more | 346 | 225 | 209 | 334 | pulse |
-| peak_short_high (GHz) | 4.6 or more | 7.59 | 5.51 | 5.45 | 9.93 | tune |
-| peak_long_high (GHz) | 4.6 or more | 7.59 | 5.51 | 5.46 | 9.96 | tune |
-| peak_short_low (GHz) | 4.0 or less | 2.29 | 1.63 | 1.76 | 3.75 | tune |
-| peak_long_low (GHz) | 4.0 or less | 2.26 | 1.62 | 1.85 | 3.72 | tune |
-| glitch_short_min (ps) | 450 or less | 306 | 440 | 441 | 229 | glitch |
-| glitch_short_max (ps) | 600 or more | 1268 | 2917 | 1939 | 660 | glitch |
-| glitch_long_min (ps) | 650 or less | 374 | 555 | 543 | 272 | glitch |
-| glitch_long_max (ps) | 900 or more | 1939 | 4884 | 3101 | 919 | glitch |
-| startup (ps) | 150 or less | 109 | 136 | 135 | 71 | startup |
-| energy (pJ) | 15 or less | 14.27 | | | | energy |
-| standby (uA) | 5 or less | | | | 1.63 | standby |
-| bandwidth, stretch (GHz) | 2 or more | 7.05 | 4.91 | 6.26 | 8.25 | bandwidth |
-| switch_input, own (V) | -0.25 or more | -0.099 | -0.082 | -0.086 | -0.125 | pulse |
-| leak, own (dB) | -20 or less | -32.1 | -29.8 | -31.2 | -30.1 | pulse |
-| step, own (mV) | 30 or less either way | 41.0 | 33.6 | 31.4 | -33.1 | pulse |
-| tune_current, own (uA) | 1 or less | 0.047 | 0.023 | 0.025 | 0.080 | pulse |
-| wake, own (errors) | 0 | 0 | 0 | 0 | 0 | standby |
-| rearm, own (ps) | 150 or less | 76 | 124 | 147 | 56 | rearm |
-| gate stress, printed (V) | kit rating 1.6 | 1.41 | 1.18 | 1.25 | 1.50 | pulse |
-| ook_rejection, model (dB) | 15 or more | 16.9 | 15.0 | 17.7 | 21.9 | model |
-| model_agreement, bandwidth error (%) | 10 or less | 1.9 | 5.8 | 4.1 | 3.9 | model |
-| lowband, own, model against transistors (dB) | 3 or less | 0.8 | 2.8 | 1.3 | 1.4 | model |
-| envelope_fit, stretch, model (%) | none | 36.2 | 30.7 | 35.7 | 37.0 | model |
-| jitter_estimate, stretch, estimate from .noise (fs) | none | 1106 | 669 | 750 | 1601 | model |
+Each transistor row is held to a goal 5% inside its limit (1 dB for a figure in dB) at its worst corner. The margin column gives the worst figure's distance from the limit as a share of the limit, and a negative margin is a miss.
 
-The stretch row peak_sigma reads 0.0138 (sigma over mean of the spectral peak, 30 mismatch samples at tt, limit 0.03). The drawn core measures 43,227 um2. The drawn configuration `signoff/outgap_drawn.toml` passes DRC with no error, matches LVS and holds the standby current of Magic's own extraction (1.38 uA at ff_hot, `idle` deck). The OOK rejection is the worse of the 450 and 600 ps glitch settings, and it is met with 0.03 dB to spare at ss_cold (450 ps), the thinnest margin of the design. The jitter figure is an estimate from `.noise` on the delay line's timing node over its slew, because ngspice has no periodic noise analysis (design notes, section 8.4). Two planted circuit faults aim at the model's OOK rejection. With the glitch NOR's pull-down pair past its slope device the row reads 14.4 dB at ss_cold and the fault is caught. With both slope devices bypassed the row falls to 14.6 dB at tt, but the shortest glitch exceeds 450 ps at ss_cold and ss_hot, so the model bench gives no value there and signoff does not count the fault as caught; it stays as a listed miss in `signoff/pending` (design notes, section 8.5).
+| Row | Limit | Goal | tt | ss_cold | ss_hot | ff_hot | Margin (%) | Bench |
+|---|---|---|---|---|---|---|---|---|
+| function_tt, function (bits in error) | 0 | | 0 | 0 | 0 | 0 | | pulse |
+| function_mismatch (10 samples at tt) | 0 | | 0 in each | | | | | pulse |
+| output_swing (mVpp) | 100 or more | 105 | 355 | 269 | 257 | 334 | 157 | pulse |
+| peak_short_high (GHz) | 4.6 or more | 4.83 | 7.37 | 5.36 | 5.29 | 9.68 | 15.0 | tune |
+| peak_long_high (GHz) | 4.6 or more | 4.83 | 7.38 | 5.35 | 5.29 | 9.68 | 15.0 | tune |
+| peak_short_low (GHz) | 4.0 or less | 3.8 | 2.04 | 1.68 | 1.86 | 3.73 | 6.7 | tune |
+| peak_long_low (GHz) | 4.0 or less | 3.8 | 2.26 | 1.61 | 1.82 | 3.66 | 8.5 | tune |
+| glitch_short_min (ps) | 450 or less | 427.5 | 254 | 323 | 361 | 214 | 19.7 | glitch |
+| glitch_short_max (ps) | 600 or more | 630 | 998 | 1664 | 1517 | 693 | 15.5 | glitch |
+| glitch_long_min (ps) | 650 or less | 617.5 | 342 | 453 | 510 | 277 | 21.5 | glitch |
+| glitch_long_max (ps) | 900 or more | 945 | 1571 | 2716 | 2473 | 1019 | 13.2 | glitch |
+| glitch_short_min_mismatch, own (ps, 10 samples) | 450 or less | 427.5 | | 315 to 329 | | | 26.8 | glitch |
+| glitch_long_min_mismatch, own (ps, 10 samples) | 650 or less | 617.5 | | 446 to 460 | | | 29.3 | glitch |
+| glitch_short_max_mismatch, own (ps, 10 samples) | 600 or more | 630 | | | | 678 to 734 | 13.0 | glitch |
+| glitch_long_max_mismatch, own (ps, 10 samples) | 900 or more | 945 | | | | 996 to 1088 | 10.7 | glitch |
+| startup (ps) | 150 or less | 142.5 | 109 | 143.1 | 136.4 | 71.0 | 4.6, goal missed | startup |
+| energy (pJ) | 15 or less | 14.25 and 13.75 | 12.77 | | | | 14.8 | energy |
+| standby (uA) | 5 or less | 4.75 | | | | 1.48 | 70.5 | standby |
+| bandwidth, stretch (GHz) | 2 or more | | 3.79 | 4.07 | 3.97 | 8.08 | 89.6 | bandwidth |
+| switch_input, own (V) | -0.25 or more | -0.2375 | -0.100 | -0.082 | -0.107 | -0.124 | 50.3 | pulse |
+| leak, own (dB) | -20 or less | -21 | -31.4 | -34.5 | -33.0 | -27.7 | 38.2 | pulse |
+| step, own (mV) | 30 or less either way | 28.5 | 34.6 | 35.1 | 35.3 | -26.2 | -17.8, unmet | pulse |
+| tune_current, own (uA) | 1 or less | 0.95 | 0.037 | 0.018 | 0.020 | 0.065 | 93.5 | pulse |
+| wake, own (errors) | 0 | | 0 | 0 | 0 | 0 | | standby |
+| rearm, own (ps) | 150 or less | 142.5 | 73 | 101 | 100 | 54 | 32.7 | rearm |
+| gate stress, printed (V) | kit rating 1.6 | | 1.42 | 1.24 | 1.28 | 1.48 | 7.3 | pulse |
+| lines_transistor, own, transistor pulse pair (dB) | 15 or more | 16 | 22.6 | 19.7 | 19.3 | 19.0 | 26.6 | model |
+| ook_rejection, model (dB) | 15 or more | 16 | 24.2 | 20.2 | 21.2 | 21.0 | 34.8 | model |
+| model_agreement, bandwidth error (%) | 10 or less | 9.5 | 0.60 | 1.02 | 0.68 | 4.33 | 56.7 | model |
+| lowband, own, model against transistors (dB) | 3 or less | 2.85 | 0.93 | 0.56 | 1.40 | 0.42 | 53.4 | model |
+| lines_error, own, model against transistors (dB) | 1 or less | 0.95 | 1.28 | 0.88 | 2.66 | 0.67 | -166, unmet | model |
+| envelope_fit, stretch, model (%) | none | | 40.9 | 33.1 | 30.3 | 36.3 | | model |
+| jitter_estimate, stretch, estimate from .noise (fs) | none | | 875 | 718 | 732 | 957 | | model |
 
-The time of each bench at tt on one core is listed below, taken from the first to the last file of its run folder. The extracted figures are from the same clean-clone run, and the schematic ones from an earlier `signoff sim --schematic` call at tt with the first nine benches on 8 cores; the model bench was not run on the schematic. The whole run of `.ci/run` took 21.2 minutes on 8 cores and 122 CPU-minutes (user and system time), of which the three circuit faults took 7.8 minutes of wall time.
+The stretch row peak_sigma reads 0.0103 (sigma over mean of the spectral peak, 30 mismatch samples at tt, limit 0.03). The drawn core measures 42,196 um2. The drawn configuration `signoff/outgap_drawn.toml` passes DRC with no error, matches LVS and holds the standby current of Magic's own extraction (1.26 uA at ff_hot, `idle` deck). The OOK rejection is the worse of the 450 and 600 ps glitch settings, and `lines_transistor` gives the same figure for the transistors themselves, from the lines of a transistor pulse pair. The thinnest margins left are the start-up at ss_cold, which misses its goal by 0.6 ps, and the peak at the lowest ring tune at ff_hot (3.73 GHz against 3.8). The model's pulses carry 13 to 18% less energy than the transistors' at tt, about 40% less at ss and about 45% more at ff_hot (`energy_error_pct`), because one pair of resistances can't stand for the buffer's output stage under both of its loads (design notes, section 8.6). The jitter figure is an estimate from `.noise` on the delay line's timing node over its slew, because ngspice has no periodic noise analysis (design notes, section 8.4).
 
-| Bench | Extracted (min) | Schematic (min) |
-|---|---|---|
-| pulse | 2.6 | 2.6 |
-| tune | 2.7 | 2.8 |
-| startup | 2.5 | 2.6 |
-| energy | 1.8 | 1.8 |
-| bandwidth | 1.8 | 1.7 |
-| rearm | 2.1 | 2.0 |
-| glitch | 0.6 | 0.5 |
-| standby | 1.3 | 1.3 |
-| spread (one sample) | 0.16 | 0.18 |
-| model | 3.2 | not run |
+Four circuit faults are planted. The bias foot on vdd is caught by the standby row (202 uA at ff_hot), and a pre-roll discharge device entered ten times too wide by the model's OOK rejection (8.1 dB at ss_cold). The two faults on the glitch NOR's slope devices no longer bring the model's OOK rejection under 15 dB now that the clamp lets go on the gate's slope, and they are listed misses in `signoff/pending` (design notes, section 8.5). The layout fault is caught by LVS.
+
+The time of each bench at tt on one core is listed below, taken from the first to the last file of its run folder in the same clean-clone run. The whole run of `.ci/run` took 25.0 minutes on 8 cores and 148.7 CPU-minutes (user and system time), within the 165 CPU-minutes that a 2-core machine allows.
+
+| Bench | Extracted (min) |
+|---|---|
+| pulse | 2.0 |
+| tune | 2.9 |
+| startup | 2.6 |
+| energy | 1.8 |
+| bandwidth | 1.6 |
+| rearm | 2.0 |
+| glitch | 0.6 |
+| standby | 1.3 |
+| spread (one sample) | 0.18 |
+| model | 4.7 |
 
 ## 4 Use
 
@@ -101,7 +111,7 @@ make pulse     # installs the Python package, draws and extracts the core, runs 
 make test      # draws the core, runs the unit tests, then signoff run on every configuration, then the open items
 ```
 
-`make pulse` prints the pulse figures and the rows they meet or miss, and exits non-zero while one of them is missed (the residual step at tt, see section 3). `make sim BENCH=tune CORNER=ss_hot` runs any bench at any corner while designing. `make crossings` runs the block benches at the crossing corners, outside CI. `make plots` draws the datasheet's plots in `doc/plots/` from the `model` bench's results of the last `make test` and from the drawn core. A block testbench runs with `python3 benches/block.py benches/ring_block.sp --corner ss_hot`.
+`make pulse` prints the pulse figures and the rows they meet or miss, and exits non-zero while one of them is missed (the residual step, see section 3). `make sim BENCH=tune CORNER=ss_hot` runs any bench at any corner while designing. `make crossings` runs the block benches at the crossing corners, outside CI. `make plots` draws the datasheet's plots in `doc/plots/` from the `model` bench's results of the last `make test` and from the drawn core. A block testbench runs with `python3 benches/block.py benches/ring_block.sp --corner ss_hot`.
 
 ## 5 Tools
 
