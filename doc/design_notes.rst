@@ -1070,6 +1070,85 @@ residual step missed 30 mV at tt_cold and at ff_hot with slow
 passives, as at the locked corners (section 5.7). The switch's gate stress
 reaches 1.54 V at ff_cold, under the kit's 1.6 V.
 
+7.1 Crossings after the margins
+-------------------------------
+
+``make crossings`` ran again on the extracted core once the clamp, the
+ring, the run path and the delay line had changed (the figures above are
+the drawn core's before those changes). The figures are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_cold
+     - ff_hot_low
+     - tt_cold
+     - tt_hot
+     - ss_hot, fast passives
+     - ff_hot, slow passives
+   * - Short glitch, min / max (ps)
+     - 190 / 668
+     - 251 / 699
+     - 244 / 1001
+     - 273 / 995
+     - 356 / 1487
+     - 218 / 713
+   * - Long glitch, min / max (ps)
+     - 242 / 986
+     - 329 / 1033
+     - 327 / 1582
+     - 368 / 1549
+     - 480 / 2263
+     - 293 / 1117
+   * - Peak, short range, high / low (GHz)
+     - 9.96 / 2.56
+     - 8.12 / 3.19
+     - 7.43 / 2.57
+     - 7.29 / 2.57
+     - 5.29 / 2.02
+     - 9.66 / 3.72
+   * - Output swing (mVpp)
+     - 408
+     - 302
+     - 352
+     - 330
+     - 253
+     - 336
+   * - Bits in error
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Lowest switch input (V)
+     - -0.118
+     - -0.108
+     - -0.097
+     - -0.106
+     - -0.104
+     - -0.126
+   * - Residual step (mV)
+     - 5.7
+     - 19.8
+     - 30.8
+     - 27.8
+     - 31.4
+     - -22.6
+   * - Standby (uA), wake-up errors
+     - 0.15, 0
+     - 1.33, 0
+     - 0.02, 0
+     - 0.24, 0
+     - 0.03, 0
+     - 1.47, 0
+
+Every row holds at the crossings except the residual step, which misses
+30 mV at tt_cold (30.8 mV) and at ss_hot with fast passives (31.4 mV), as
+at the locked corners (section 5.7). The ring at ``ring_tune`` = vdd stays
+under 10 GHz at ff_cold, inside the tune bench's 20 GHz band.
+
 8 Behavioural model
 ===================
 
