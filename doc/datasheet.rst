@@ -246,77 +246,91 @@ given in section 4.2.
      - Extracted, pulse
    * - Spectral peak, highest ring tune, short range (GHz)
      - 4.6 or more
-     - 7.59
-     - 5.51
-     - 5.45
-     - 9.93
+     - 7.37
+     - 5.36
+     - 5.29
+     - 9.68
      - Extracted, tune
    * - Spectral peak, highest ring tune, long range (GHz)
      - 4.6 or more
-     - 7.59
-     - 5.51
-     - 5.46
-     - 9.96
+     - 7.38
+     - 5.35
+     - 5.29
+     - 9.68
      - Extracted, tune
    * - Spectral peak, lowest valid ring tune, short range (GHz)
      - 4.0 or less
-     - 2.29
-     - 1.63
-     - 1.76
-     - 3.75
+     - 2.04
+     - 1.68
+     - 1.86
+     - 3.73
      - Extracted, tune
    * - Spectral peak, lowest valid ring tune, long range (GHz)
      - 4.0 or less
      - 2.26
-     - 1.62
-     - 1.85
-     - 3.72
+     - 1.61
+     - 1.82
+     - 3.66
      - Extracted, tune
    * - Shortest glitch, short range (ps)
      - 450 or less
-     - 306
-     - 440
-     - 441
-     - 229
+     - 254
+     - 323
+     - 361
+     - 214
      - Extracted, glitch
    * - Longest glitch, short range (ps)
      - 600 or more
-     - 1268
-     - 2917
-     - 1939
-     - 660
+     - 998
+     - 1664
+     - 1517
+     - 693
      - Extracted, glitch
    * - Shortest glitch, long range (ps)
      - 650 or less
-     - 374
-     - 555
-     - 543
-     - 272
+     - 342
+     - 453
+     - 510
+     - 277
      - Extracted, glitch
    * - Longest glitch, long range (ps)
      - 900 or more
-     - 1939
-     - 4884
-     - 3101
-     - 919
+     - 1571
+     - 2716
+     - 2473
+     - 1019
+     - Extracted, glitch
+   * - Shortest glitch, 10 mismatch samples, short / long range (ps), own
+     - 450 / 650 or less
+     - \-
+     - 315 to 329 / 446 to 460
+     - \-
+     - \-
+     - Extracted, glitch
+   * - Longest glitch, 10 mismatch samples, short / long range (ps), own
+     - 600 / 900 or more
+     - \-
+     - \-
+     - \-
+     - 678 to 734 / 996 to 1088
      - Extracted, glitch
    * - Output swing into 50 ohm at 4.3 GHz (mVpp)
      - 100 or more
-     - 346
-     - 225
-     - 209
+     - 355
+     - 269
+     - 257
      - 334
      - Extracted, pulse
    * - Start-up, ring gate edge to 90% of settled swing (ps)
      - 150 or less
      - 109
-     - 136
-     - 135
-     - 71
+     - 143.1
+     - 136.4
+     - 71.0
      - Extracted, startup
    * - Energy per pulse (pJ)
      - 15 or less
-     - 14.27
+     - 12.77
      - \-
      - \-
      - \-
@@ -326,52 +340,52 @@ given in section 4.2.
      - \-
      - \-
      - \-
-     - 1.63
+     - 1.48
      - Extracted, standby
    * - Single-pulse -10 dB bandwidth at 450 ps (GHz), stretch
      - 2 or more
-     - 7.05
-     - 4.91
-     - 6.26
-     - 8.25
+     - 3.79
+     - 4.07
+     - 3.97
+     - 8.08
      - Extracted, bandwidth
    * - Sigma over mean of the spectral peak, 30 mismatch samples at tt,
        stretch
      - 0.03 or less
-     - 0.0138
+     - 0.0103
      - \-
      - \-
      - \-
      - Extracted, spread
    * - Lowest switch input while ``gate`` is under half supply (V), own
      - -0.25 or more
-     - -0.099
+     - -0.100
      - -0.082
-     - -0.086
-     - -0.125
+     - -0.107
+     - -0.124
      - Extracted, pulse
    * - Leak, ``rf_out`` energy while ``gate`` is under 0.3 V against the
        energy while it is over (dB), own
      - -20 or less
-     - -32.1
-     - -29.8
-     - -31.2
-     - -30.1
+     - -31.4
+     - -34.5
+     - -33.0
+     - -27.7
      - Extracted, pulse
    * - Residual step, mean switch input over the first carrier period
        after ``gate`` passes 0.45 V (mV), own
      - 30 or less either way
-     - 41.0, missed
-     - 33.6, missed
-     - 31.4, missed
-     - -33.1, missed
+     - 34.6, missed
+     - 35.1, missed
+     - 35.3, missed
+     - -26.2
      - Extracted, pulse
    * - Mean current into ``ring_tune`` (uA), own
      - 1 or less
-     - 0.047
-     - 0.023
-     - 0.025
-     - 0.080
+     - 0.037
+     - 0.018
+     - 0.020
+     - 0.065
      - Extracted, pulse
    * - Pulses in error after wake-up, with an enable fall inside a window,
        own
@@ -383,53 +397,69 @@ given in section 4.2.
      - Extracted, standby
    * - Rearm, trigger fall to ``run`` rise after a window (ps), own
      - 150 or less
-     - 76
-     - 124
-     - 147
-     - 56
+     - 73
+     - 101
+     - 100
+     - 54
      - Extracted, rearm
    * - Switch gate stress (V), printed
      - 1.6 (kit)
-     - 1.41
-     - 1.18
-     - 1.25
-     - 1.50
+     - 1.42
+     - 1.24
+     - 1.28
+     - 1.48
      - Extracted, pulse
+   * - Lines of a transistor pulse pair under 2.0 GHz under the highest
+       line (dB), own
+     - 15 or more
+     - 22.6
+     - 19.7
+     - 19.3
+     - 19.0
+     - Extracted, model bench
    * - OOK density below 2.0 GHz under its peak (dB)
      - 15 or more
-     - 16.9
-     - 15.0
-     - 17.7
-     - 21.9
+     - 24.2
+     - 20.2
+     - 21.2
+     - 21.0
      - Model, model bench
    * - Model against transistors, single-pulse -10 dB bandwidth (%)
      - 10 or less
-     - 1.9
-     - 5.8
-     - 4.1
-     - 3.9
+     - 0.60
+     - 1.02
+     - 0.68
+     - 4.33
      - Model, model bench
    * - Model against transistors, density below 2.0 GHz under the peak
        of a pulse pair (dB), own
      - 3 or less
-     - 0.8
-     - 2.8
-     - 1.3
-     - 1.4
+     - 0.93
+     - 0.56
+     - 1.40
+     - 0.42
+     - Model, model bench
+   * - Model against transistors, line rejection under 2.0 GHz of a
+       pulse pair (dB), own
+     - 1 or less
+     - 1.28, missed
+     - 0.88
+     - 2.66, missed
+     - 0.67
      - Model, model bench
    * - Envelope fit error to A exp(-(t/tau)^2) (%), stretch
      - none
-     - 36.2
-     - 30.7
-     - 35.7
-     - 37.0
+     - 40.9
+     - 33.1
+     - 30.3
+     - 36.3
      - Model, model bench
    * - Glitch edge jitter, an estimate from .noise (fs), stretch
      - none
-     - 1106
-     - 669
-     - 750
-     - 1601
+     - 875
+     - 718
+     - 732
+     - 957
      - Model, model bench
 
 The low peak rows are taken at the lowest ring tune whose carrier is
@@ -440,25 +470,25 @@ corners the floor's carrier is not valid (at ss the ring makes too few
 edges, and at tt the largest line is its second harmonic), so the tune
 bench finds the lowest valid setting by halving.
 
-The residual step misses its own 30 mV row at every corner. The clamp is
-still letting go during the first carrier period after the switch opens,
-so the switch's input grows from its clamped level to full swing within
-that period, and its mean depends on the carrier's phase at the opening.
-The cause and the attempts so far are given in the OUTGAP design notes,
-section 5.7. The port's high-pass removes what is left of the step, and
-the model's OOK rejection row judges its effect at the port: it is met at
-every corner, with its thinnest margin at ss_cold with the 450 ps glitch
-(15.0 dB against 15 dB, 0.03 dB to spare), the design's thinnest margin.
+The residual step misses its own 30 mV row at tt, ss_cold and ss_hot.
+The buffer's output mean still rises when the switch opens, and the DC
+block lags it (OUTGAP design notes, sections 5.7 and 5.7.1). The port's
+high-pass removes what is left of the step, and the OOK rows judge its
+effect at the port. The transistors' own line rejection is met by 4.0 dB
+or more and the model's OOK rejection by 5.2 dB or more at every corner,
+because the clamp lets go on the glitch's own slope (section 5.8 of the
+design notes). The model's error at the lines of the 450 ps pulses, which
+lie 22 to 31 dB under the peak, misses its own 1 dB row at tt and ss_hot
+(section 7).
 
 The switch's gate stress is the largest voltage between its gate and its
-source, drain or body over the OOK pattern. It reaches 1.50 V at ff_hot,
-and 1.54 V at the ff_cold crossing (section 8). The kit's model parameters
+source, drain or body over the OOK pattern. It reaches 1.48 V at ff_hot. The kit's model parameters
 for the low-voltage MOS transistors (SG13G2_dev library, PSP 103.6 model
 parameters, revision 200310, models sg13g2_lv_nmos_psp and
 sg13g2_lv_pmos_psp) set VGS_MAX, VGD_MAX and VGB_MAX to 1.6 V, and the
 SG13G2 Process Specification (Rev. 1.2, sections 2.1 and 2.2) specifies the
 thin-oxide NMOS and PMOS for a VGS of 1.65 V or less at 125 C. The worst
-figure stays 0.06 V under the 1.6 V limit. The models' own check of these
+figure stays 0.12 V under the 1.6 V limit. The models' own check of these
 limits is off by default (SWSOA = 0), and no bench turns it on. The pulse
 bench measures the stress on the switch alone, whose input the DC block
 swings below vss, and no other device's stress is measured.
@@ -523,7 +553,7 @@ bench's runs in the clean-clone run of ``.ci/run`` of 2026-12-22.
    Figure 1. One pulse at ``rf_out`` at tt with the ring at 4.3 GHz and a
    450 ps glitch, from the ``model`` bench. The model's pulse (dashed) is
    drawn over the pulse of the extracted layout. The model's -10 dB
-   bandwidth differs from the transistors' by 1.9 %.
+   bandwidth differs from the transistors' by 0.6 %.
 
 .. figure:: plots/spectrum.png
    :alt: Random OOK power density at rf_out, model
@@ -531,9 +561,9 @@ bench's runs in the clean-clone run of ``.ci/run`` of 2026-12-22.
    Figure 2. Power density of random OOK at 500 MHz (2^15 bits), short
    range, 4.3 GHz, 450 ps, at tt, in 1 MHz resolution with its lines and
    the glitch feedthrough, from the model. The dashed lines mark 2.0 GHz
-   and 15 dB under the peak. Below 2.0 GHz the density stays 16.9 dB
-   under the peak at tt, with the line at 1.5 GHz highest, and the worst
-   corner and setting (ss_cold, 450 ps) give 15.0 dB.
+   and 15 dB under the peak. Below 2.0 GHz the density stays 24.2 dB
+   under the peak at tt, and the worst corner and setting (ss_cold,
+   600 ps) give 20.2 dB.
 
 .. figure:: plots/carrier.png
    :alt: Carrier against ring_tune at four corners
@@ -564,9 +594,9 @@ vss on Metal5, each with a bus along the top and the bottom of the core,
 joined by vertical straps. Of the four 5 pF decoupling capacitors, one
 lies below the ring, two over the edge chain and one beside the bias.
 
-The core measures 43,227 um2, a bounding box of 214.58 um by 201.45 um
+The core measures 42,196 um2, a bounding box of 209.46 um by 201.45 um
 (``outgap.area_um2`` in the clean-clone run of 2026-12-22). In the GDS's
-own coordinates the box runs from (-11.24, -64.23) to (203.34, 137.22) um.
+own coordinates the box runs from (-11.24, -64.23) to (198.22, 137.22) um.
 
 .. figure:: plots/layout.png
    :alt: Drawn core with blocks, pins and main layers
@@ -591,23 +621,23 @@ edge.
      - Pin box (um)
    * - trigger
      - Metal4
-     - 183.82
-     - 113.36
+     - 178.70
+     - 113.20
      - 0.2 by 1.0
    * - enable
      - Metal4
-     - 183.18
-     - 123.54
+     - 178.06
+     - 123.38
      - 0.2 by 1.0
    * - range
      - Metal4
-     - 195.30
-     - 18.42
+     - 190.18
+     - 18.70
      - 0.2 by 1.0
    * - glitch_tune
      - Metal4
-     - 194.66
-     - 17.98
+     - 189.54
+     - 18.26
      - 0.2 by 1.0
    * - ring_tune
      - Metal4
@@ -616,7 +646,7 @@ edge.
      - 0.2 by 1.0
    * - rf_out
      - Metal4
-     - 127.58
+     - 126.30
      - 17.98
      - 0.2 by 1.0
    * - vdd
@@ -638,11 +668,10 @@ input ``xatten/sw_in``.
 The drawn configuration (``signoff/outgap_drawn.toml``) runs the kit's
 KLayout DRC deck, LVS with Magic and netgen, and Magic's extraction. In
 the clean-clone run of 2026-12-22 the core passed DRC with no violation
-and matched LVS, and Magic's own extraction drew 1.38 uA of standby
+and matched LVS, and Magic's own extraction drew 1.26 uA of standby
 current at ff_hot (``idle`` deck, trigger high, divider disabled) against
-5 uA. A run of the same configuration on this revision's drawing matched
-133 devices and 8 ports in LVS and extracted 3.37 pF of wiring
-capacitance. Density rules run only on cells marked for them and antenna
+5 uA. The same run matched 126 devices in LVS and extracted 3.27 pF of
+wiring capacitance. Density rules run only on cells marked for them and antenna
 rules are not run, so neither was checked on this core. The extraction
 holds capacitance only, with no wire resistance and no inductance, and the
 port inductor stays in the benches.
@@ -669,7 +698,8 @@ jitter estimate.
 The model treats the buffer as a square wave between table levels, with
 its table duty, edges and first period, behind a pull-up resistance while
 high and a pull-down resistance while low, and held at vss while the ring
-is stopped. The DC block, the clamp's resistance on ``gate_b(t)``, the
+is stopped. The resistances and a lag of the loaded edges are fitted to
+the output stage loaded as in the pre-roll and as in the window. The DC block, the clamp's resistance on ``gate_b(t)``, the
 switch's resistance on ``gate(t)`` and the port network (2 nH, Q 15,
 50 ohm) form one time-varying circuit, which is integrated from the
 ring's start. Each gate drive is taken from the lower of the device's two
@@ -709,6 +739,22 @@ lines. The model gives the figures below at every corner.
        pulses at 450 and 600 ps
      - 3 dB or less
      - own row
+   * - ``lines_transistor_db``
+     - Highest line under 2.0 GHz under the highest line, from the
+       transistor pulse pair's Fourier series over its slot, the worse of
+       both pulses at 450 and 600 ps (a transistor figure)
+     - 15 dB or more
+     - own row
+   * - ``lines_error_db``
+     - The model's line rejection against the transistor pulse pair's, the
+       largest error over both pulses at 450 and 600 ps
+     - 1 dB or less
+     - own row, unmet
+   * - ``energy_error_pct``
+     - Pulse energy of the model against the transistor pulse, the largest
+       error with its sign
+     - none
+     - printed
    * - ``fit_error_pct``
      - Error of the envelope's fit to A exp(-(t/tau)^2)
      - none
@@ -722,9 +768,9 @@ The jitter is an estimate and is labelled as one wherever it is printed.
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the figure is the noise voltage from ``.noise`` on the
 delay line's timing node divided by that node's slew at the crossing. At
-tt the estimate is 1106 fs at the 450 ps setting, of which 64% comes from
-the tune pin's 10 kohm source; the kit's ``rppd`` resistors were checked
-to make their 4kTR noise in ``.noise``.
+tt the estimate is 875 fs at the 450 ps setting in the clean-clone run.
+The kit's ``rppd`` resistors were checked to make their 4kTR noise in
+``.noise``.
 
 8 Verification status
 =====================
@@ -732,44 +778,41 @@ to make their 4kTR noise in ``.noise``.
 8.1 Run and met
 ---------------
 
-The clean-clone run of ``.ci/run`` of 2026-12-22 (``make test``) drew and
-extracted the core, ran the unit tests, and then ran ``signoff run`` on
-each configuration. It took 21.2 minutes on 8 cores and 122 CPU-minutes.
-Its verdict is SIGNOFF OPEN for the core's configuration, which is not a
-sign-off, and SIGNOFF PASS for the drawn configuration.
-Every item that failed stands on the open list below. In that run the
+The clean-clone run of ``.ci/run`` of 2026-12-22 (``make test``) at this
+revision drew and extracted the core, ran the unit tests, and then ran
+``signoff run`` on each configuration. It took 25.0 minutes on 8 cores and
+148.7 CPU-minutes. Every item that failed in it stands on the open list
+below, so the core's configuration reads SIGNOFF OPEN, which is not a
+sign-off, and the drawn configuration SIGNOFF PASS. In that run the
 extracted core met, at every corner, the tune, glitch, output swing and
-start-up rows and the function rows, also over 10 mismatch samples at tt.
-It met the energy row at tt, the standby row at ff_hot, and the project's
-own rows for switch input, leak, tune current, wake-up and rearm. The
-stretch rows for bandwidth and for the spread of the spectral peak were
-met. On the behavioural model, the OOK rejection and the model agreement
-rows and the project's own row on the low-band error were met at every
-corner (section 7). The drawn core passed DRC and LVS (section 6). The
-planted faults were caught: the divider's enable switch with its gate on
-vdd by the standby row, the glitch NOR's pull-down pair with its sources
-past its slope device by the model's OOK rejection row, and the glitch
-NOR's pull-down drawn with its gate on ``fire_b`` by LVS. One planted
-fault was not caught: with both of the NOR's slope devices bypassed, the
-model bench finds no 450 ps setting at ss_cold and ss_hot and gives no
-value there, so the fault stays open (section 8.2).
+start-up rows and the function rows, also over 10 mismatch samples at tt,
+and the glitch rows over 10 mismatch samples at ss_cold and ff_hot. It met
+the energy row at tt, the standby row at ff_hot, and the project's own
+rows for switch input, leak, tune current, wake-up, rearm and the
+transistors' line rejection. The stretch rows for bandwidth and for the
+spread of the spectral peak were met. On the behavioural model, the OOK
+rejection and the model agreement rows and the project's own row on the
+low-band error were met at every corner (section 7). Every goal 5% inside
+its limit was met except those listed below. The drawn core passed DRC
+and LVS (section 6). Three planted faults were caught: the divider's
+enable switch with its gate on vdd by the standby row, the pre-roll's
+discharge device entered ten times too wide by the model's OOK rejection
+row, and the glitch NOR's pull-down drawn with its gate on ``fire_b`` by
+LVS.
 
 Outside CI, ``make crossings`` ran the glitch, tune, pulse and standby
 benches once on the extracted core at six crossing corners (ff at 0 C and
 1.26 V, ff at 70 C and 1.14 V, tt at 0 C and at 70 C, ss at 70 C with fast
-passives, ff at 70 C with slow passives), and the tune bench again at ff
-at 0 C once its spectral band was widened to 20 GHz. The carrier reached
-10.24 GHz at ``ring_tune`` = vdd and 3.00 GHz at the lowest valid ring
-tune there. No bit was in error, the output
-swing stayed at 204 mVpp or more, the standby current at 1.63 uA or less,
-and the gate stress at 1.54 V or less. The residual step missed 30 mV at
-tt at 0 C (43.9 mV) and at ff with slow passives (-31.7 mV), as at the
-locked corners. The figures are in the OUTGAP design notes, section 7.
+passives, ff at 70 C with slow passives). No bit was in error, the output
+swing stayed at 253 mVpp or more and the standby current at 1.47 uA or
+less. The residual step missed 30 mV at tt at 0 C (30.8 mV) and at ss
+with fast passives (31.4 mV), as at the locked corners. The figures are in
+the OUTGAP design notes, section 7.1.
 
-The measurement code has unit tests with known answers, both orders of
-unequal values and garbled inputs. In the last round of forty one-line
-breaks of that code, the tests caught every one (OUTGAP design notes,
-section 6).
+The measurement, model, table and trim code has unit tests with known
+answers, both orders of unequal values and garbled inputs. In the last
+round of 61 one-line breaks of that code the tests caught 59, and the two
+left are described in the OUTGAP design notes, section 6.
 
 8.2 Open items
 --------------
@@ -782,17 +825,23 @@ The items below are open, and no release is cut while one stands.
 
    * - Item
      - State
-   * - Planted fault with both slope devices bypassed
-     - Not caught. The model's OOK rejection falls to 14.6 dB at tt, but at
-       ss_cold and ss_hot the shortest glitch exceeds 450 ps, so the row
-       has no value there (OUTGAP design notes, section 8.5).
+   * - Residual step (``step``)
+     - Unmet, with 34.6 mV at tt, 35.1 mV at ss_cold, 35.3 mV at ss_hot
+       and -26.2 mV at ff_hot, against 30 mV either way (OUTGAP design
+       notes, sections 5.7 and 5.7.1).
+   * - Model's error at the OOK lines (``lines_error``)
+     - Unmet, with 1.28 dB at tt, 0.88 dB at ss_cold, 2.66 dB at ss_hot
+       and 0.67 dB at ff_hot, against 1 dB. The lines of the 450 ps pulses
+       lie 22 to 31 dB under the peak and move 2 to 4 dB with 10 ps of the
+       carrier's phase (OUTGAP design notes, section 8.6).
+   * - Goals
+     - Start-up 143.1 ps at ss_cold against the 142.5 ps goal, and the
+       goals of the two unmet rows above.
+   * - Planted faults on the glitch NOR's slope devices
+     - Not caught. With both slope devices bypassed, or the pull-down pair
+       past its slope device, the model's OOK rejection stays over 18 dB
+       at every corner (OUTGAP design notes, section 8.5).
    * - Finger-by-finger extraction
      - The rows are judged on Magic's extraction with the fingers joined
        (section 6). Magic's own netlist is simulated only by the standby
        row of the drawn configuration.
-   * - Residual step (``step``)
-     - Unmet at every corner, with 40.97 mV at tt, 33.59 mV at ss_cold,
-       31.42 mV at ss_hot and -33.07 mV at ff_hot, against 30 mV either
-       way. It grew when the buffer's input trip point was moved to
-       mid-supply for a valid carrier at the ring floor (OUTGAP design
-       notes, sections 5.6 and 5.7).
