@@ -24,8 +24,8 @@ while the ring is stopped, drives the carrier through a 1 pF MIM DC block
 into a single series NMOS switch. While the switch is still off, a clamp
 on its input lets the DC block charge to the carrier's mean during a
 pre-roll. A NOR glitch of 450 to 900 ps then opens the switch with sloped
-edges, so the burst leaves ``rf_out`` as a zero-mean carrier with a smooth
-envelope. The window closes when the delay line ends the glitch or when
+edges while the clamp lets go on the same slope, so the burst leaves
+``rf_out`` with a smooth envelope and low lines under 2 GHz. The window closes when the delay line ends the glitch or when
 ``trigger`` rises, and ``run`` falls a hold later. The ring stops, ``drive``
 returns to vss and the DC block discharges through the clamp.
 
@@ -588,7 +588,7 @@ bench's runs in the clean-clone run of ``.ci/run`` of 2026-12-22.
 The core is drawn by ``layout/outgap.py`` with klayout.db from the kit's
 PCells, and the build writes its GDS (``make gds``). The ring is drawn with
 its three stages side by side, their inverters in one central row pair and
-each 1536 um starve folded into 16 parts. The buffer abuts the ring's
+each 1536 um PMOS starve folded into 16 parts. The buffer abuts the ring's
 centre rows and the attenuator abuts the buffer. vdd runs on TopMetal1 and
 vss on Metal5, each with a bus along the top and the bottom of the core,
 joined by vertical straps. Of the four 5 pF decoupling capacitors, one
