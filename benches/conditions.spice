@@ -6,8 +6,9 @@
 * Tune floors
 * ----------------------------------------------------------------------------
 * Each tune pin has its own floor. The ring's keeps the carrier under
-* 4.0 GHz at ff_hot, and the glitch's keeps the delay line's starve device
-* in strong inversion at ss_cold. The README and datasheet quote these lines.
+* 4.0 GHz at ff_hot, and the glitch's keeps the delay line's long-gate
+* starve about 0.2 V over threshold at ss_cold. The README and datasheet
+* quote these lines.
 .param ring_floor   = 0.475
 .param glitch_floor = 0.52
 
