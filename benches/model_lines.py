@@ -7,15 +7,13 @@ import os
 import sys
 from pathlib import Path
 
-
-from block import ROOT, corners, header
+from block import OSDI, ROOT, corners, header
 from model import CARRIER, GLITCHES, model_pair, ring_table, transistor_pair
 from outgap import measure, model, tables, trim
 from outgap.spice import Corner, Pins
 from outgap.waveform import MeasurementError
 
 NETLIST = ROOT / "build" / "extracted" / "outgap_nf.spice"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 SHIFTS = (0.0, 10e-12, 20e-12)
 SCALES = (1.0, 0.85, 0.7)
 
