@@ -8,8 +8,12 @@ from outgap.report import figure, main
 from outgap.spice import BIT_PERIOD, LEAD_IN, Corner, Pins, Run, simulate, trigger_pwl
 
 CARRIERS = [4.0e9, 4.3e9, 4.6e9]
-PULSES = 3
 BEFORE = 0.05e-9
+
+# The first one starts from the operating point, the third after 20 ns of
+# zeros, both with the DC block discharged. The others follow a one.
+PATTERN = [1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1]
+CASES = {"idle": (0, 12), "after_one": (1, 13)}
 
 
 def bench():
@@ -27,22 +31,23 @@ def bench():
             missing = True
             continue
         run = Run(f"train_{tag}", Pins(ring_tune, corner.vdd),
-                  trigger_pwl([1] * PULSES, corner.vdd), LEAD_IN + PULSES * BIT_PERIOD,
+                  trigger_pwl(PATTERN, corner.vdd), LEAD_IN + len(PATTERN) * BIT_PERIOD,
                   ["v(xcore.drive)", "v(xcore.run)", "v(xcore.run_b)"])
         table = simulate(corner, run)
         t = table["time"]
 
-        # The shortest glitch keeps each burst inside its bit. The first pulse
-        # starts from the operating point, so it is left out
-        delays = []
-        for pulse in range(1, PULSES):
-            start = LEAD_IN + pulse * BIT_PERIOD
-            span = (t >= start - BEFORE) & (t < start + BIT_PERIOD - BEFORE)
-            delays.append(measure.startup_time(t[span], table["v(xcore.drive)"][span],
-                                               table["v(xcore.run_b)"][span],
-                                               table["v(xcore.run)"][span], half, 1 / carrier))
-        figure(f"startup_{tag}_ps", 1e12 * max(delays))
-        worst = max(worst, *delays)
+        # The shortest glitch keeps each burst inside its bit
+        for case, slots in CASES.items():
+            delays = []
+            for slot in slots:
+                start = LEAD_IN + slot * BIT_PERIOD
+                span = (t >= start - BEFORE) & (t < start + BIT_PERIOD - BEFORE)
+                delays.append(measure.startup_time(t[span], table["v(xcore.drive)"][span],
+                                                   table["v(xcore.run_b)"][span],
+                                                   table["v(xcore.run)"][span], half,
+                                                   1 / carrier))
+            figure(f"startup_{tag}_{case}_ps", 1e12 * max(delays))
+            worst = max(worst, *delays)
     if not missing:
         figure("startup_ps", 1e12 * worst)
 
