@@ -13,7 +13,7 @@ Xin   mid     carrier   vss   vss  sg13_lv_nmos w=8u    l=0.13u ng=4    $ half o
 * ----------------------------------------------------------------------------
 * Output stage
 * ----------------------------------------------------------------------------
-Xup   drive   mid       vdd   vdd  sg13_lv_pmos w=32u   l=0.13u ng=16   $ 66 ohm in triode at tt
+Xup   drive   mid       vdd   vdd  sg13_lv_pmos w=36u   l=0.13u ng=18   $ 59 ohm at tt, first rise into an empty DC block
 Xdn   drive   mid       vss   vss  sg13_lv_nmos w=12u   l=0.13u ng=6    $ 61 ohm in triode at tt, holds vss
 
 .ends buffer

@@ -171,7 +171,7 @@ rn3    nmos  6u     0.13u  3    carrier    run_b      vss  vss
 BUFFER = """
 ip  pmos  16u  0.13u  8   mid    carrier  vdd  vdd
 in  nmos  8u   0.13u  4   mid    carrier  vss  vss
-up  pmos  32u  0.13u  16  drive  mid      vdd  vdd
+up  pmos  36u  0.13u  18  drive  mid      vdd  vdd
 dn  nmos  12u  0.13u  6   drive  mid      vss  vss
 """
 
