@@ -109,12 +109,18 @@ def ring_tune_for(corner, target, known=None):
 
     Where the target lies beyond the ring's range, the nearest end of the
     pin's range is returned with reached False. known, a dict of earlier runs
-    by voltage, lets several targets share their runs."""
+    by voltage, lets several targets share their runs, untimed ones too, and
+    start their search from the closest runs either side of the target."""
     known = {} if known is None else known
 
     def evaluate(volts):
         if volts not in known:
-            known[volts] = carrier_frequency(corner, volts)
+            try:
+                known[volts] = carrier_frequency(corner, volts)
+            except MeasurementError as error:
+                known[volts] = error
+        if isinstance(known[volts], MeasurementError):
+            raise known[volts]
         return known[volts]
 
     low, high = ring_floor(), corner.vdd
@@ -136,7 +142,13 @@ def ring_tune_for(corner, target, known=None):
             return low, False
         raise SimulationError(f"{target / 1e9:.2f} GHz lies between an untimed setting and "
                               f"{low:.3f} V")
-    return search(evaluate, target, low, high, RING_TOLERANCE, rising=True), True
+
+    timed = {volts: value for volts, value in known.items()
+             if low <= volts <= high and not isinstance(value, MeasurementError)}
+    below = [volts for volts, value in timed.items() if value < target]
+    above = [volts for volts, value in timed.items() if value > target]
+    guess = (max(below), min(above)) if below and above else None
+    return search(evaluate, target, low, high, RING_TOLERANCE, rising=True, guess=guess), True
 
 
 # ----------------------------------------------------------------------------

@@ -103,6 +103,29 @@ def test_ring_searches_share_their_runs(monkeypatch):
     assert calls.count(0.5) == 1 and calls.count(1.2) == 1
 
 
+def test_ring_searches_share_untimed_runs_and_start_between_earlier_ones(monkeypatch):
+    calls = []
+
+    def frequency(corner, volts):
+        calls.append(volts)
+        if volts < 0.6:
+            raise MeasurementError("only 2 rising edges to time")
+        return 2.0e9 + 4.0e9 * ((volts - 0.5) / 0.7) ** 3
+    monkeypatch.setattr(trim, "carrier_frequency", frequency)
+    monkeypatch.setattr(trim, "ring_floor", lambda: 0.5)
+    corner = type("Corner", (), {"vdd": 1.2})()
+    known = {}
+    counts = []
+    for target in (4.0e9, 4.3e9, 4.6e9):
+        before = len(calls)
+        volts, reached = trim.ring_tune_for(corner, target, known)
+        counts.append(len(calls) - before)
+        assert reached
+        assert 2.0e9 + 4.0e9 * ((volts - 0.5) / 0.7) ** 3 == pytest.approx(target, rel=0.005)
+    assert len(calls) == len(set(calls))
+    assert max(counts[1:]) <= 2 < counts[0]
+
+
 @pytest.mark.parametrize("target, volts", [(6.0e9, 1.2), (2.5e9, 0.5)])
 def test_ring_out_of_range_takes_the_nearest_end(monkeypatch, target, volts):
     ring_curve(monkeypatch)
