@@ -209,7 +209,7 @@ passives column sets the rppd and cap_cmim corners of the kit.
 ----------------------------
 
 The table below gives every row at the four corners. The transistor
-figures come from the clean-clone run of ``.ci/run`` of 2026-12-22
+figures come from the clean-clone run of ``.ci/run`` of 2026-12-23
 (``signoff run signoff/outgap.toml``) on the extracted layout, which is
 Magic's extraction of the drawn core with the fingers of each transistor
 joined (``make extract``), wiring and decoupling included. The model
@@ -246,7 +246,7 @@ given in section 4.2.
      - Extracted, pulse
    * - Spectral peak, highest ring tune, short range (GHz)
      - 4.6 or more
-     - 7.37
+     - 7.38
      - 5.36
      - 5.29
      - 9.68
@@ -254,56 +254,56 @@ given in section 4.2.
    * - Spectral peak, highest ring tune, long range (GHz)
      - 4.6 or more
      - 7.38
-     - 5.35
+     - 5.36
      - 5.29
-     - 9.68
+     - 9.69
      - Extracted, tune
    * - Spectral peak, lowest valid ring tune, short range (GHz)
      - 4.0 or less
-     - 2.04
+     - 2.54
      - 1.68
-     - 1.86
-     - 3.73
+     - 2.01
+     - 3.74
      - Extracted, tune
    * - Spectral peak, lowest valid ring tune, long range (GHz)
      - 4.0 or less
      - 2.26
-     - 1.61
-     - 1.82
+     - 1.74
+     - 1.95
      - 3.66
      - Extracted, tune
    * - Shortest glitch, short range (ps)
      - 450 or less
-     - 254
+     - 255
      - 323
-     - 361
+     - 362
      - 214
      - Extracted, glitch
    * - Longest glitch, short range (ps)
      - 600 or more
-     - 998
-     - 1664
-     - 1517
-     - 693
+     - 1000
+     - 1665
+     - 1518
+     - 694
      - Extracted, glitch
    * - Shortest glitch, long range (ps)
      - 650 or less
      - 342
-     - 453
-     - 510
-     - 277
+     - 454
+     - 511
+     - 278
      - Extracted, glitch
    * - Longest glitch, long range (ps)
      - 900 or more
-     - 1571
-     - 2716
-     - 2473
+     - 1572
+     - 2718
+     - 2474
      - 1019
      - Extracted, glitch
    * - Shortest glitch, 10 mismatch samples, short / long range (ps), own
      - 450 / 650 or less
      - \-
-     - 315 to 329 / 446 to 460
+     - 315 to 329 / 448 to 458
      - \-
      - \-
      - Extracted, glitch
@@ -312,25 +312,28 @@ given in section 4.2.
      - \-
      - \-
      - \-
-     - 678 to 734 / 996 to 1088
+     - 673 to 716 / 997 to 1039
      - Extracted, glitch
    * - Output swing into 50 ohm at 4.3 GHz (mVpp)
      - 100 or more
-     - 355
-     - 269
-     - 257
-     - 334
+     - 344
+     - 266
+     - 251
+     - 319
      - Extracted, pulse
-   * - Start-up, ring gate edge to 90% of settled swing (ps)
+   * - Start-up, ring gate edge to 90% of settled swing, the worst of
+       every pulse, after idle included (ps). The settled swing is the
+       peak-to-peak of ``drive`` over the last full carrier period before
+       ``run`` falls, with the switch off and the clamp on.
      - 150 or less
-     - 109
-     - 143.1
-     - 136.4
-     - 71.0
+     - 103.1
+     - 137.3
+     - 131.9
+     - 68.5
      - Extracted, startup
    * - Energy per pulse (pJ)
      - 15 or less
-     - 12.77
+     - 12.83
      - \-
      - \-
      - \-
@@ -344,15 +347,15 @@ given in section 4.2.
      - Extracted, standby
    * - Single-pulse -10 dB bandwidth at 450 ps (GHz), stretch
      - 2 or more
-     - 3.79
-     - 4.07
+     - 3.78
+     - 4.05
      - 3.97
-     - 8.08
+     - 8.16
      - Extracted, bandwidth
    * - Sigma over mean of the spectral peak, 30 mismatch samples at tt,
        stretch
      - 0.03 or less
-     - 0.0103
+     - 0.0091
      - \-
      - \-
      - \-
@@ -360,25 +363,25 @@ given in section 4.2.
    * - Lowest switch input while ``gate`` is under half supply (V), own
      - -0.25 or more
      - -0.100
-     - -0.082
-     - -0.107
+     - -0.083
+     - -0.109
      - -0.124
      - Extracted, pulse
    * - Leak, ``rf_out`` energy while ``gate`` is under 0.3 V against the
        energy while it is over (dB), own
      - -20 or less
-     - -31.4
-     - -34.5
-     - -33.0
-     - -27.7
+     - -31.7
+     - -34.2
+     - -32.8
+     - -27.4
      - Extracted, pulse
    * - Residual step, mean switch input over the first carrier period
        after ``gate`` passes 0.45 V (mV), own
      - 30 or less either way
-     - 34.6, missed
-     - 35.1, missed
-     - 35.3, missed
-     - -26.2
+     - 30.7, missed
+     - 32.6, missed
+     - 33.5, missed
+     - -25.9
      - Extracted, pulse
    * - Mean current into ``ring_tune`` (uA), own
      - 1 or less
@@ -404,7 +407,7 @@ given in section 4.2.
      - Extracted, rearm
    * - Switch gate stress (V), printed
      - 1.6 (kit)
-     - 1.42
+     - 1.41
      - 1.24
      - 1.28
      - 1.48
@@ -412,54 +415,54 @@ given in section 4.2.
    * - Lines of a transistor pulse pair under 2.0 GHz under the highest
        line (dB), own
      - 15 or more
-     - 22.6
-     - 19.7
-     - 19.3
+     - 22.8
+     - 19.6
+     - 19.5
      - 19.0
      - Extracted, model bench
    * - OOK density below 2.0 GHz under its peak (dB)
      - 15 or more
-     - 24.2
-     - 20.2
-     - 21.2
-     - 21.0
+     - 25.1
+     - 19.9
+     - 21.8
+     - 21.9
      - Model, model bench
    * - Model against transistors, single-pulse -10 dB bandwidth (%)
      - 10 or less
-     - 0.60
-     - 1.02
-     - 0.68
-     - 4.33
+     - 0.81
+     - 0.66
+     - 0.58
+     - 4.43
      - Model, model bench
    * - Model against transistors, density below 2.0 GHz under the peak
        of a pulse pair (dB), own
      - 3 or less
-     - 0.93
-     - 0.56
-     - 1.40
-     - 0.42
+     - 1.10
+     - 0.53
+     - 1.27
+     - 0.52
      - Model, model bench
    * - Model against transistors, line rejection under 2.0 GHz of a
        pulse pair (dB), own
      - 1 or less
-     - 1.28, missed
-     - 0.88
-     - 2.66, missed
-     - 0.67
+     - 2.15, missed
+     - 0.99
+     - 2.90, missed
+     - 0.46
      - Model, model bench
    * - Envelope fit error to A exp(-(t/tau)^2) (%), stretch
      - none
-     - 40.9
-     - 33.1
-     - 30.3
-     - 36.3
+     - 41.3
+     - 32.9
+     - 30.5
+     - 36.8
      - Model, model bench
    * - Glitch edge jitter, an estimate from .noise (fs), stretch
      - none
-     - 875
-     - 718
-     - 732
-     - 957
+     - 878
+     - 719
+     - 735
+     - 956
      - Model, model bench
 
 The low peak rows are taken at the lowest ring tune whose carrier is
@@ -472,13 +475,13 @@ bench finds the lowest valid setting by halving.
 
 The residual step misses its own 30 mV row at tt, ss_cold and ss_hot.
 The buffer's output mean still rises when the switch opens, and the DC
-block lags it (OUTGAP design notes, sections 5.7 and 5.7.1). The port's
+block lags it (OUTGAP design notes, sections 2.1, 5.7 and 5.7.1). The port's
 high-pass removes what is left of the step, and the OOK rows judge its
 effect at the port. The transistors' own line rejection is met by 4.0 dB
-or more and the model's OOK rejection by 5.2 dB or more at every corner,
+or more and the model's OOK rejection by 4.9 dB or more at every corner,
 because the clamp lets go on the glitch's own slope (section 5.8 of the
 design notes). The model's error at the lines of the 450 ps pulses, which
-lie 22 to 31 dB under the peak, misses its own 1 dB row at tt and ss_hot
+lie 22 to 33 dB under the peak, misses its own 1 dB row at tt and ss_hot
 (section 7).
 
 The switch's gate stress is the largest voltage between its gate and its
@@ -517,8 +520,9 @@ search at each corner.
      - Glitch width at half supply, both ranges, ``glitch_tune`` at vdd
        (shortest) and at the floor (longest), trigger held low for 8 ns.
    * - startup
-     - Ring trimmed to 4.0, 4.3 and 4.6 GHz, ``glitch_tune`` at vdd,
-       three pulses at 500 MHz. The worst of the later pulses counts.
+     - Ring trimmed to 4.0, 4.3 and 4.6 GHz, ``glitch_tune`` at vdd, the
+       pattern 11000000000011 at 500 MHz. Every pulse counts, the first of
+       the train and the one after 20 ns of zeros included.
    * - energy
      - All ones at 500 MHz, long range, ring at 4.3 GHz, glitch at 900 ps.
        Supply energy per pulse, first pulse left out.
@@ -545,7 +549,7 @@ The figures of this section and of section 6 are drawn by
 ``doc/plots.py`` (``python3 doc/plots.py`` from the project root) from the
 files that the ``model`` bench writes at each corner and from the drawn
 core's GDS (``make plots``). Figures 1 to 4 come from the ``model``
-bench's runs in the clean-clone run of ``.ci/run`` of 2026-12-22.
+bench's runs in the clean-clone run of ``.ci/run`` of 2026-12-23.
 
 .. figure:: plots/pulse.png
    :alt: Single pulse at rf_out, model and extracted layout
@@ -553,7 +557,7 @@ bench's runs in the clean-clone run of ``.ci/run`` of 2026-12-22.
    Figure 1. One pulse at ``rf_out`` at tt with the ring at 4.3 GHz and a
    450 ps glitch, from the ``model`` bench. The model's pulse (dashed) is
    drawn over the pulse of the extracted layout. The model's -10 dB
-   bandwidth differs from the transistors' by 0.6 %.
+   bandwidth differs from the transistors' by 0.8 %.
 
 .. figure:: plots/spectrum.png
    :alt: Random OOK power density at rf_out, model
@@ -561,9 +565,9 @@ bench's runs in the clean-clone run of ``.ci/run`` of 2026-12-22.
    Figure 2. Power density of random OOK at 500 MHz (2^15 bits), short
    range, 4.3 GHz, 450 ps, at tt, in 1 MHz resolution with its lines and
    the glitch feedthrough, from the model. The dashed lines mark 2.0 GHz
-   and 15 dB under the peak. Below 2.0 GHz the density stays 24.2 dB
+   and 15 dB under the peak. Below 2.0 GHz the density stays 25.1 dB
    under the peak at tt, and the worst corner and setting (ss_cold,
-   600 ps) give 20.2 dB.
+   600 ps) give 19.9 dB.
 
 .. figure:: plots/carrier.png
    :alt: Carrier against ring_tune at four corners
@@ -594,9 +598,9 @@ vss on Metal5, each with a bus along the top and the bottom of the core,
 joined by vertical straps. Of the four 5 pF decoupling capacitors, one
 lies below the ring, two over the edge chain and one beside the bias.
 
-The core measures 42,196 um2, a bounding box of 209.46 um by 201.45 um
-(``outgap.area_um2`` in the clean-clone run of 2026-12-22). In the GDS's
-own coordinates the box runs from (-11.24, -64.23) to (198.22, 137.22) um.
+The core measures 42,325 um2, a bounding box of 210.10 um by 201.45 um
+(``outgap.area_um2`` in the clean-clone run of 2026-12-23). In the GDS's
+own coordinates the box runs from (-11.24, -64.23) to (198.86, 137.22) um.
 
 .. figure:: plots/layout.png
    :alt: Drawn core with blocks, pins and main layers
@@ -621,22 +625,22 @@ edge.
      - Pin box (um)
    * - trigger
      - Metal4
-     - 178.70
+     - 179.34
      - 113.20
      - 0.2 by 1.0
    * - enable
      - Metal4
-     - 178.06
+     - 178.70
      - 123.38
      - 0.2 by 1.0
    * - range
      - Metal4
-     - 190.18
+     - 190.82
      - 18.70
      - 0.2 by 1.0
    * - glitch_tune
      - Metal4
-     - 189.54
+     - 190.18
      - 18.26
      - 0.2 by 1.0
    * - ring_tune
@@ -646,7 +650,7 @@ edge.
      - 0.2 by 1.0
    * - rf_out
      - Metal4
-     - 126.30
+     - 126.94
      - 17.98
      - 0.2 by 1.0
    * - vdd
@@ -667,10 +671,10 @@ input ``xatten/sw_in``.
 
 The drawn configuration (``signoff/outgap_drawn.toml``) runs the kit's
 KLayout DRC deck, LVS with Magic and netgen, and Magic's extraction. In
-the clean-clone run of 2026-12-22 the core passed DRC with no violation
+the clean-clone run of 2026-12-23 the core passed DRC with no violation
 and matched LVS, and Magic's own extraction drew 1.26 uA of standby
 current at ff_hot (``idle`` deck, trigger high, divider disabled) against
-5 uA. The same run matched 126 devices in LVS and extracted 3.27 pF of
+5 uA. The same run matched 129 devices in LVS and extracted 3.27 pF of
 wiring capacitance. Density rules run only on cells marked for them and antenna
 rules are not run, so neither was checked on this core. The extraction
 holds capacitance only, with no wire resistance and no inductance, and the
@@ -768,7 +772,7 @@ The jitter is an estimate and is labelled as one wherever it is printed.
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the figure is the noise voltage from ``.noise`` on the
 delay line's timing node divided by that node's slew at the crossing. At
-tt the estimate is 875 fs at the 450 ps setting in the clean-clone run.
+tt the estimate is 878 fs at the 450 ps setting in the clean-clone run.
 The kit's ``rppd`` resistors were checked to make their 4kTR noise in
 ``.noise``.
 
@@ -778,10 +782,10 @@ The kit's ``rppd`` resistors were checked to make their 4kTR noise in
 8.1 Run and met
 ---------------
 
-The clean-clone run of ``.ci/run`` of 2026-12-22 (``make test``) at this
+The clean-clone run of ``.ci/run`` of 2026-12-23 (``make test``) at this
 revision drew and extracted the core, ran the unit tests, and then ran
-``signoff run`` on each configuration. It took 25.0 minutes on 8 cores and
-148.7 CPU-minutes. Every item that failed in it stands on the open list
+``signoff run`` on each configuration. It took 23.7 minutes on 8 cores and
+159.2 CPU-minutes. Every item that failed in it stands on the open list
 below, so the core's configuration reads SIGNOFF OPEN, which is not a
 sign-off, and the drawn configuration SIGNOFF PASS. In that run the
 extracted core met, at every corner, the tune, glitch, output swing and
@@ -803,11 +807,11 @@ LVS.
 Outside CI, ``make crossings`` ran the glitch, tune, pulse and standby
 benches once on the extracted core at six crossing corners (ff at 0 C and
 1.26 V, ff at 70 C and 1.14 V, tt at 0 C and at 70 C, ss at 70 C with fast
-passives, ff at 70 C with slow passives). No bit was in error, the output
-swing stayed at 253 mVpp or more and the standby current at 1.47 uA or
-less. The residual step missed 30 mV at tt at 0 C (30.8 mV) and at ss
-with fast passives (31.4 mV), as at the locked corners. The figures are in
-the OUTGAP design notes, section 7.1.
+passives, ff at 70 C with slow passives) at this revision. Every row
+held there. No bit was in error, the output swing stayed at 248 mVpp or
+more, the standby current at 1.48 uA or less, and the residual step
+within 28.8 mV either way. The figures are in the OUTGAP design notes,
+section 7.1.
 
 The measurement, model, table and trim code has unit tests with known
 answers, both orders of unequal values and garbled inputs. In the last
@@ -826,17 +830,16 @@ The items below are open, and no release is cut while one stands.
    * - Item
      - State
    * - Residual step (``step``)
-     - Unmet, with 34.6 mV at tt, 35.1 mV at ss_cold, 35.3 mV at ss_hot
-       and -26.2 mV at ff_hot, against 30 mV either way (OUTGAP design
-       notes, sections 5.7 and 5.7.1).
+     - Unmet, with 30.7 mV at tt, 32.6 mV at ss_cold, 33.5 mV at ss_hot
+       and -25.9 mV at ff_hot, against 30 mV either way (OUTGAP design
+       notes, sections 2.1, 5.7 and 5.7.1).
    * - Model's error at the OOK lines (``lines_error``)
-     - Unmet, with 1.28 dB at tt, 0.88 dB at ss_cold, 2.66 dB at ss_hot
-       and 0.67 dB at ff_hot, against 1 dB. The lines of the 450 ps pulses
-       lie 22 to 31 dB under the peak and move 2 to 4 dB with 10 ps of the
+     - Unmet, with 2.15 dB at tt, 0.99 dB at ss_cold, 2.90 dB at ss_hot
+       and 0.46 dB at ff_hot, against 1 dB. The lines of the 450 ps pulses
+       lie 22 to 33 dB under the peak and move 2 to 4 dB with 10 ps of the
        carrier's phase (OUTGAP design notes, section 8.6).
    * - Goals
-     - Start-up 143.1 ps at ss_cold against the 142.5 ps goal, and the
-       goals of the two unmet rows above.
+     - The goals of the two unmet rows above.
    * - Planted faults on the glitch NOR's slope devices
      - Not caught. With both slope devices bypassed, or the pull-down pair
        past its slope device, the model's OOK rejection stays over 18 dB

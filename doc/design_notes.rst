@@ -117,15 +117,90 @@ while the ring is stopped and moves first on the ring's first edge. A first
 input inverter of 8 um and 4 um let ``mid`` fall in about 70 ps, and
 ``drive`` sat near vdd with 0.14 to 0.16 Vpp of settled swing. Start-up was
 150 to 158 ps at ss. The 12 um and 12 um input, whose trip point sits low,
-brought it to 119 to 122 ps in the ring testbench. The output stage is
-32 um and 12 um, about 65 ohm in triode at tt. A 24 um and 9 um stage still
-gave 185 mVpp, but it would lengthen the DC block's time constant by about
-20%, and that constant sets the pre-roll.
+brought it to 119 to 122 ps in the ring testbench. The output stage was
+first 32 um and 12 um, about 65 ohm in triode at tt, and its pull-up is now
+36 um (section 2.1). A 24 um and 9 um stage still gave 185 mVpp, but it
+would lengthen the DC block's time constant by about 20%, and that
+constant sets the pre-roll.
 
 The first circuit's buffer released ``drive`` with gated predrivers and a
 mid-supply keeper, so the DC block held the carrier's mean between bursts.
 That parked level made the start-up row unreachable (review finding R11)
 and was dropped with revision 3.
+
+2.1 First pulse after idle
+--------------------------
+
+The startup bench first counted only the later pulses of a three-pulse
+train, because the first starts from the operating point. A pulse after
+idle starts from that same state, with the DC block fully discharged
+through the clamp, and at ss_cold the first rise of ``drive`` into the
+empty block and the clamp flattened close to the 90% level. With the 32 um
+pull-up the first pulse after idle read 150.38 ps at ss_cold and 4.0 GHz,
+against 150 ps, and a pulse after a one 143.14 ps, because the block still
+holds part of its charge then (startup bench, extracted core). The bench
+now fires the train 1 1 0 0 0 0 0 0 0 0 0 0 1 1 at each carrier and counts
+every pulse, so the first pulse and the one after 20 ns of zeros are
+both held to the row.
+
+The output pull-up sets that first rise. A wider pull-up also lets the
+buffer's output mean settle sooner, which lowers the residual step, but
+it raises the drive's duty (0.63 at 36 um and 0.65 at 48 um at tt in the
+model's tables), and the model's line error grows with it at tt. A change was kept only if the model's line error stayed within a
+tenth of its 2.66 dB (section 8.6). The runs are listed below. The drawn
+rows come from the startup, pulse and model benches on the extracted core
+at the four corners. The scaled rows come from the same benches on the
+32 um extraction with the device's width scaled in place, wiring
+unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Start-up at ss_cold (ps)
+     - Worst step (mV)
+     - Worst line error (dB)
+     - Result
+   * - None, 32 um pull-up
+     - 150.38
+     - 35.33 (ss_hot)
+     - 2.66 (ss_hot)
+     - row missed
+   * - 48 um pull-up, drawn
+     - 122.19
+     - 24.59 (ss_hot)
+     - 3.35 (tt)
+     - left out
+   * - 40 um pull-up, scaled
+     - not run
+     - not run
+     - 3.13 (tt)
+     - left out
+   * - Ring switch 216 um for 168 um, scaled
+     - 148.48
+     - not run
+     - 2.61 (ss_hot)
+     - too little
+   * - 36 um pull-up and 216 um ring switch, scaled
+     - 135.03
+     - not run
+     - 2.89 (ss_hot)
+     - not taken
+   * - 36 um pull-up, drawn
+     - 137.28
+     - 33.50 (ss_hot)
+     - 2.90 (ss_hot)
+     - kept
+
+The wider ring switch gains little once the bench retrims the ring,
+because most of its gain at a fixed ``ring_tune`` came from a faster
+carrier, and it would add load to ``run_b``. The 36 um pull-up alone was
+taken. The energy bench at tt reads 12.83 pJ against 12.77 pJ before, and
+the output swing at ss_hot falls from 256.8 to 250.7 mVpp (clean-clone
+runs). In one run with 1 nH in series with the 1 ohm supply source (the
+fixture changed for that run alone), the same core read 155.85 ps for the first pulse of a train at ss_cold and
+4.0 GHz, so the start-up row holds only with the supply source of the
+operating conditions.
 
 3 Window timing
 ===============
@@ -652,6 +727,13 @@ below (``pulse``, ``model``, ``rearm`` and ``glitch`` benches).
 No pulse was in error at any corner. Before the change the same glitch
 bench gave 913.8 ps for the longest glitch at ff_hot.
 
+The output pull-up of section 2.1 moves the step as well, because a
+stronger pull-up lets the buffer's output mean settle sooner. At 36 um the
+step reads 30.72, 32.65, 33.50 and -25.94 mV at tt, ss_cold, ss_hot and
+ff_hot, and at 48 um it met the row with 22.39, 21.70, 24.59 and
+-22.42 mV (pulse bench, extracted core). The 48 um pull-up was left out
+for the model's line error (section 2.1), so the row stays unmet.
+
 5.8 Lines under 2 GHz
 ---------------------
 
@@ -986,8 +1068,8 @@ too short, which ends the trim on the same setting.
 ``make crossings`` ran the glitch, tune, pulse and standby benches once on
 the extracted core at the crossing corners of ``signoff/crossings.toml``
 (ff at 1.26 V and 0 C, ff at 1.14 V and 70 C, tt at 0 C and at 70 C, ss at
-70 C with fast passives, ff at 70 C with slow passives), at the design
-that this commit holds. The figures are below.
+70 C with fast passives, ff at 70 C with slow passives), first on the
+drawn core before the changes of section 7.1. The figures are below.
 
 .. list-table::
    :header-rows: 1
@@ -1074,8 +1156,9 @@ reaches 1.54 V at ff_cold, under the kit's 1.6 V.
 -------------------------------
 
 ``make crossings`` ran again on the extracted core once the clamp, the
-ring, the run path and the delay line had changed (the figures above are
-the drawn core's before those changes). The figures are below.
+ring, the run path, the delay line and the buffer's output pull-up
+(section 2.1) had changed (the figures above are the drawn core's before
+those changes). The figures are below.
 
 .. list-table::
    :header-rows: 1
@@ -1088,33 +1171,33 @@ the drawn core's before those changes). The figures are below.
      - ss_hot, fast passives
      - ff_hot, slow passives
    * - Short glitch, min / max (ps)
-     - 190 / 668
-     - 251 / 699
-     - 244 / 1001
-     - 273 / 995
-     - 356 / 1487
-     - 218 / 713
+     - 190 / 669
+     - 252 / 699
+     - 245 / 1002
+     - 274 / 996
+     - 357 / 1488
+     - 219 / 713
    * - Long glitch, min / max (ps)
-     - 242 / 986
-     - 329 / 1033
-     - 327 / 1582
-     - 368 / 1549
-     - 480 / 2263
-     - 293 / 1117
+     - 243 / 986
+     - 329 / 1034
+     - 328 / 1583
+     - 368 / 1550
+     - 481 / 2264
+     - 293 / 1118
    * - Peak, short range, high / low (GHz)
-     - 9.96 / 2.56
+     - 9.96 / 2.93
      - 8.12 / 3.19
-     - 7.43 / 2.57
-     - 7.29 / 2.57
-     - 5.29 / 2.02
-     - 9.66 / 3.72
+     - 7.43 / 2.58
+     - 7.30 / 2.52
+     - 5.29 / 2.14
+     - 9.66 / 3.73
    * - Output swing (mVpp)
-     - 408
-     - 302
-     - 352
-     - 330
-     - 253
-     - 336
+     - 395
+     - 293
+     - 344
+     - 322
+     - 249
+     - 320
    * - Bits in error
      - 0
      - 0
@@ -1127,27 +1210,27 @@ the drawn core's before those changes). The figures are below.
      - -0.108
      - -0.097
      - -0.106
-     - -0.104
+     - -0.105
      - -0.126
    * - Residual step (mV)
-     - 5.7
-     - 19.8
-     - 30.8
-     - 27.8
-     - 31.4
-     - -22.6
+     - 6.0
+     - 17.3
+     - 26.8
+     - 25.7
+     - 28.8
+     - -23.2
    * - Standby (uA), wake-up errors
      - 0.15, 0
      - 1.33, 0
      - 0.02, 0
      - 0.24, 0
      - 0.03, 0
-     - 1.47, 0
+     - 1.48, 0
 
-Every row holds at the crossings except the residual step, which misses
-30 mV at tt_cold (30.8 mV) and at ss_hot with fast passives (31.4 mV), as
-at the locked corners (section 5.7). The ring at ``ring_tune`` = vdd stays
-under 10 GHz at ff_cold, inside the tune bench's 20 GHz band.
+Every row holds at the crossings, the residual step too, which missed
+30 mV at tt_cold and at ss_hot with fast passives before the pull-up was
+widened. The ring at ``ring_tune`` = vdd stays under 10 GHz at ff_cold,
+inside the tune bench's 20 GHz band.
 
 8 Behavioural model
 ===================
@@ -1357,13 +1440,13 @@ pulse sooner, removes some at tt.
 After the clamp was made to let go on the gate's slope (section 5.8), the
 model's OOK rejection rose to 20.2 dB or more at every corner, and neither
 fault is caught any more. In the clean-clone run the bypassed slope devices
-gave 18.4, 23.3, 18.4 and 20.4 dB at tt, ss_cold, ss_hot and ff_hot, and the
-pull-down past its slope device 24.0, 20.9, 19.7 and 21.4 dB. Both stay in
+gave 19.2, 22.8, 18.4 and 20.9 dB at tt, ss_cold, ss_hot and ff_hot, and the
+pull-down past its slope device 24.7, 20.5, 20.2 and 22.4 dB. Both stay in
 the configuration as listed misses. A third fault,
 ``pre_roll_discharge_ten_times_wide``, enters the pre-roll's discharge
 device as 8.5 um for 0.85 um, so ``fire_b`` falls early and the switch
 opens before the DC block has charged. The model's OOK rejection then
-reads 8.1 dB at ss_cold against 15 dB, and the fault is caught.
+reads 8.2 dB at ss_cold against 15 dB, and the fault is caught.
 
 8.6 Lines under 2 GHz
 ---------------------
@@ -1401,7 +1484,10 @@ The lines of the 450 ps pulses come from the opening and the close of a
 burst of two periods, which nearly cancel at 1.5 GHz, so 10 ps of timing
 moves them by 2 to 4 dB. A model that holds them to 1 dB needs the
 carrier's phase against the gate to a few picoseconds at every corner.
-The row stays unmet and is in the pending list with these figures.
+The row stays unmet and is in the pending list. With the 36 um output
+pull-up of section 2.1 it reads 2.15, 0.99, 2.90 and 0.46 dB at tt,
+ss_cold, ss_hot and ff_hot (model bench, extracted core), against 1.28,
+0.88, 2.66 and 0.67 dB with 32 um.
 
 The model's pulses carry 13 to 18% less energy than the transistors' at
 tt, 37 to 42% less at ss_cold and ss_hot, and 39 to 47% more at ff_hot

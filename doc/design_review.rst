@@ -12,8 +12,8 @@ circuit was then read and probed (R11 to R21), which led to revision 3 of
 the plan. Revision 3 was read again by hand (R22 to R28), its pre-roll was
 probed on the first circuit (R29 to R31), and a fresh reading fixed ten
 definitions once (R32). The drawn and modelled core was then read and run
-(R33 to R40), and revision 4, which adds the calibration, was read by hand
-(R41 to R45). The tables below give each fault with its failing
+(R33 to R40, and R46), and revision 4, which adds the calibration, was
+read by hand (R41 to R45). The tables below give each fault with its failing
 case, its severity, the fix that the design carries and the test or run
 that covers it.
 
@@ -60,8 +60,8 @@ hold clears at each trigger fall.
        first swing, 125 ps at 4.0 GHz plus the buffer, over 150 ps.
      - Serious
      - The stopped ring holds one static state (``carrier`` low, n1 high,
-       n2 low). Start-up is taken from the later pulses of a 500 MHz train
-       at 4.0, 4.3 and 4.6 GHz.
+       n2 low). Start-up is taken from every pulse of a 500 MHz train with
+       20 ns of zeros, at 4.0, 4.3 and 4.6 GHz.
      - ``startup.startup_ps`` at every corner.
    * - R4
      - The corner spread of the starved stages is 1.3 to 1.5, so a 5.6 GHz
@@ -375,6 +375,13 @@ of the hard macro, which are not built yet and stand in the pending list.
      - None. It is a working script for this core, and new blocks follow
        its form.
      - LVS of the drawn configuration.
+   * - R46
+     - The startup bench skipped its train's first pulse, so a pulse after
+       idle, with the DC block empty, was never counted (150.4 ps at
+       ss_cold).
+     - Moderate
+     - Every pulse counts, and the output pull-up is 36 um.
+     - ``startup.startup_ps``.
 
 5 Findings on revision 4
 ========================

@@ -43,7 +43,7 @@ The conditions below are set once in `benches/conditions.spice`, which every ben
 
 ## 3 Results
 
-The figures below come from the clean-clone run of `.ci/run` of 2026-12-22 at this revision (`signoff run signoff/outgap.toml`), over the four locked corners. The transistor figures are from the extracted layout: Magic's extraction of the drawn core with the fingers of each transistor joined (`make extract`), joining wires and decoupling included. The model figures are from the behavioural model, whose tables the `model` bench makes from the same extracted core at each corner (design notes, section 8). The verdict of that run is SIGNOFF OPEN, not a sign-off. Two own rows are unmet (the residual step and the model's error at the OOK lines), three goals are missed and two planted faults are missed, and each is in `signoff/pending` with its reason. The datasheet, `doc/datasheet.rst`, gathers these figures with the pins, conditions, curves and the drawn core. The low tune figures are taken at the lowest ring tune whose carrier is valid.
+The figures below come from the clean-clone run of `.ci/run` of 2026-12-23 at this revision (`signoff run signoff/outgap.toml`), over the four locked corners. The transistor figures are from the extracted layout: Magic's extraction of the drawn core with the fingers of each transistor joined (`make extract`), joining wires and decoupling included. The model figures are from the behavioural model, whose tables the `model` bench makes from the same extracted core at each corner (design notes, section 8). The verdict of that run is SIGNOFF OPEN, not a sign-off. Two own rows are unmet (the residual step and the model's error at the OOK lines), two goals are missed and two planted faults are missed, and each is in `signoff/pending` with its reason. The datasheet, `doc/datasheet.rst`, gathers these figures with the pins, conditions, curves and the drawn core. The low tune figures are taken at the lowest ring tune whose carrier is valid.
 
 Each transistor row is held to a goal 5% inside its limit (1 dB for a figure in dB) at its worst corner. The margin column gives the worst figure's distance from the limit as a share of the limit, and a negative margin is a miss.
 
@@ -51,56 +51,56 @@ Each transistor row is held to a goal 5% inside its limit (1 dB for a figure in 
 |---|---|---|---|---|---|---|---|---|
 | function_tt, function (bits in error) | 0 | | 0 | 0 | 0 | 0 | | pulse |
 | function_mismatch (10 samples at tt) | 0 | | 0 in each | | | | | pulse |
-| output_swing (mVpp) | 100 or more | 105 | 355 | 269 | 257 | 334 | 157 | pulse |
-| peak_short_high (GHz) | 4.6 or more | 4.83 | 7.37 | 5.36 | 5.29 | 9.68 | 15.0 | tune |
-| peak_long_high (GHz) | 4.6 or more | 4.83 | 7.38 | 5.35 | 5.29 | 9.68 | 15.0 | tune |
-| peak_short_low (GHz) | 4.0 or less | 3.8 | 2.04 | 1.68 | 1.86 | 3.73 | 6.7 | tune |
-| peak_long_low (GHz) | 4.0 or less | 3.8 | 2.26 | 1.61 | 1.82 | 3.66 | 8.5 | tune |
-| glitch_short_min (ps) | 450 or less | 427.5 | 254 | 323 | 361 | 214 | 19.7 | glitch |
-| glitch_short_max (ps) | 600 or more | 630 | 998 | 1664 | 1517 | 693 | 15.5 | glitch |
-| glitch_long_min (ps) | 650 or less | 617.5 | 342 | 453 | 510 | 277 | 21.5 | glitch |
-| glitch_long_max (ps) | 900 or more | 945 | 1571 | 2716 | 2473 | 1019 | 13.2 | glitch |
-| glitch_short_min_mismatch, own (ps, 10 samples) | 450 or less | 427.5 | | 315 to 329 | | | 26.8 | glitch |
-| glitch_long_min_mismatch, own (ps, 10 samples) | 650 or less | 617.5 | | 446 to 460 | | | 29.3 | glitch |
-| glitch_short_max_mismatch, own (ps, 10 samples) | 600 or more | 630 | | | | 678 to 734 | 13.0 | glitch |
-| glitch_long_max_mismatch, own (ps, 10 samples) | 900 or more | 945 | | | | 996 to 1088 | 10.7 | glitch |
-| startup (ps) | 150 or less | 142.5 | 109 | 143.1 | 136.4 | 71.0 | 4.6, goal missed | startup |
-| energy (pJ) | 15 or less | 14.25 and 13.75 | 12.77 | | | | 14.8 | energy |
-| standby (uA) | 5 or less | 4.75 | | | | 1.48 | 70.5 | standby |
-| bandwidth, stretch (GHz) | 2 or more | | 3.79 | 4.07 | 3.97 | 8.08 | 89.6 | bandwidth |
-| switch_input, own (V) | -0.25 or more | -0.2375 | -0.100 | -0.082 | -0.107 | -0.124 | 50.3 | pulse |
-| leak, own (dB) | -20 or less | -21 | -31.4 | -34.5 | -33.0 | -27.7 | 38.2 | pulse |
-| step, own (mV) | 30 or less either way | 28.5 | 34.6 | 35.1 | 35.3 | -26.2 | -17.8, unmet | pulse |
+| output_swing (mVpp) | 100 or more | 105 | 344 | 266 | 251 | 319 | 151 | pulse |
+| peak_short_high (GHz) | 4.6 or more | 4.83 | 7.38 | 5.36 | 5.29 | 9.68 | 15.1 | tune |
+| peak_long_high (GHz) | 4.6 or more | 4.83 | 7.38 | 5.36 | 5.29 | 9.69 | 15.1 | tune |
+| peak_short_low (GHz) | 4.0 or less | 3.8 | 2.54 | 1.68 | 2.01 | 3.74 | 6.4 | tune |
+| peak_long_low (GHz) | 4.0 or less | 3.8 | 2.26 | 1.74 | 1.95 | 3.66 | 8.4 | tune |
+| glitch_short_min (ps) | 450 or less | 427.5 | 255 | 323 | 362 | 214 | 19.6 | glitch |
+| glitch_short_max (ps) | 600 or more | 630 | 1000 | 1665 | 1518 | 694 | 15.6 | glitch |
+| glitch_long_min (ps) | 650 or less | 617.5 | 342 | 454 | 511 | 278 | 21.5 | glitch |
+| glitch_long_max (ps) | 900 or more | 945 | 1572 | 2718 | 2474 | 1019 | 13.2 | glitch |
+| glitch_short_min_mismatch, own (ps, 10 samples) | 450 or less | 427.5 | | 315 to 329 | | | 26.9 | glitch |
+| glitch_long_min_mismatch, own (ps, 10 samples) | 650 or less | 617.5 | | 448 to 458 | | | 29.5 | glitch |
+| glitch_short_max_mismatch, own (ps, 10 samples) | 600 or more | 630 | | | | 673 to 716 | 12.2 | glitch |
+| glitch_long_max_mismatch, own (ps, 10 samples) | 900 or more | 945 | | | | 997 to 1039 | 10.7 | glitch |
+| startup, worst of every pulse, after idle included (ps) | 150 or less | 142.5 | 103.1 | 137.3 | 131.9 | 68.5 | 8.5 | startup |
+| energy (pJ) | 15 or less | 14.25 and 13.75 | 12.83 | | | | 14.5 | energy |
+| standby (uA) | 5 or less | 4.75 | | | | 1.48 | 70.3 | standby |
+| bandwidth, stretch (GHz) | 2 or more | | 3.78 | 4.05 | 3.97 | 8.16 | 89.0 | bandwidth |
+| switch_input, own (V) | -0.25 or more | -0.2375 | -0.100 | -0.083 | -0.109 | -0.124 | 50.4 | pulse |
+| leak, own (dB) | -20 or less | -21 | -31.7 | -34.2 | -32.8 | -27.4 | 37.1 | pulse |
+| step, own (mV) | 30 or less either way | 28.5 | 30.7 | 32.6 | 33.5 | -25.9 | -11.7, unmet | pulse |
 | tune_current, own (uA) | 1 or less | 0.95 | 0.037 | 0.018 | 0.020 | 0.065 | 93.5 | pulse |
 | wake, own (errors) | 0 | | 0 | 0 | 0 | 0 | | standby |
 | rearm, own (ps) | 150 or less | 142.5 | 73 | 101 | 100 | 54 | 32.7 | rearm |
-| gate stress, printed (V) | kit rating 1.6 | | 1.42 | 1.24 | 1.28 | 1.48 | 7.3 | pulse |
-| lines_transistor, own, transistor pulse pair (dB) | 15 or more | 16 | 22.6 | 19.7 | 19.3 | 19.0 | 26.6 | model |
-| ook_rejection, model (dB) | 15 or more | 16 | 24.2 | 20.2 | 21.2 | 21.0 | 34.8 | model |
-| model_agreement, bandwidth error (%) | 10 or less | 9.5 | 0.60 | 1.02 | 0.68 | 4.33 | 56.7 | model |
-| lowband, own, model against transistors (dB) | 3 or less | 2.85 | 0.93 | 0.56 | 1.40 | 0.42 | 53.4 | model |
-| lines_error, own, model against transistors (dB) | 1 or less | 0.95 | 1.28 | 0.88 | 2.66 | 0.67 | -166, unmet | model |
-| envelope_fit, stretch, model (%) | none | | 40.9 | 33.1 | 30.3 | 36.3 | | model |
-| jitter_estimate, stretch, estimate from .noise (fs) | none | | 875 | 718 | 732 | 957 | | model |
+| gate stress, printed (V) | kit rating 1.6 | | 1.41 | 1.24 | 1.28 | 1.48 | 7.7 | pulse |
+| lines_transistor, own, transistor pulse pair (dB) | 15 or more | 16 | 22.8 | 19.6 | 19.5 | 19.0 | 27.0 | model |
+| ook_rejection, model (dB) | 15 or more | 16 | 25.1 | 19.9 | 21.8 | 21.9 | 32.8 | model |
+| model_agreement, bandwidth error (%) | 10 or less | 9.5 | 0.81 | 0.66 | 0.58 | 4.43 | 55.7 | model |
+| lowband, own, model against transistors (dB) | 3 or less | 2.85 | 1.10 | 0.53 | 1.27 | 0.52 | 57.8 | model |
+| lines_error, own, model against transistors (dB) | 1 or less | 0.95 | 2.15 | 0.99 | 2.90 | 0.46 | -190, unmet | model |
+| envelope_fit, stretch, model (%) | none | | 41.3 | 32.9 | 30.5 | 36.8 | | model |
+| jitter_estimate, stretch, estimate from .noise (fs) | none | | 878 | 719 | 735 | 956 | | model |
 
-The stretch row peak_sigma reads 0.0103 (sigma over mean of the spectral peak, 30 mismatch samples at tt, limit 0.03). The drawn core measures 42,196 um2. The drawn configuration `signoff/outgap_drawn.toml` passes DRC with no error, matches LVS and holds the standby current of Magic's own extraction (1.26 uA at ff_hot, `idle` deck). The OOK rejection is the worse of the 450 and 600 ps glitch settings, and `lines_transistor` gives the same figure for the transistors themselves, from the lines of a transistor pulse pair. The thinnest margins left are the start-up at ss_cold, which misses its goal by 0.6 ps, and the peak at the lowest ring tune at ff_hot (3.73 GHz against 3.8). The model's pulses carry 13 to 18% less energy than the transistors' at tt, about 40% less at ss and about 45% more at ff_hot (`energy_error_pct`), because one pair of resistances can't stand for the buffer's output stage under both of its loads (design notes, section 8.6). The jitter figure is an estimate from `.noise` on the delay line's timing node over its slew, because ngspice has no periodic noise analysis (design notes, section 8.4).
+The start-up row takes the worst pulse of a train with 20 ns of zeros in it at 4.0, 4.3 and 4.6 GHz, so the first pulse of a train and the first after idle, with the DC block discharged, both count. The stretch row peak_sigma reads 0.0091 (sigma over mean of the spectral peak, 30 mismatch samples at tt, limit 0.03). The drawn core measures 42,325 um2. The drawn configuration `signoff/outgap_drawn.toml` passes DRC with no error, matches LVS and holds the standby current of Magic's own extraction (1.26 uA at ff_hot, `idle` deck). The OOK rejection is the worse of the 450 and 600 ps glitch settings, and `lines_transistor` gives the same figure for the transistors themselves, from the lines of a transistor pulse pair. The thinnest margins left are the peak at the lowest ring tune at ff_hot (3.74 GHz against the 3.8 GHz goal) and the start-up at ss_cold (137.3 ps against the 142.5 ps goal). The model's pulses carry 25 to 31% less energy than the transistors' at tt, 31 to 41% less at ss and 40 to 48% more at ff_hot (`energy_error_pct`), because one pair of resistances can't stand for the buffer's output stage under both of its loads (design notes, section 8.6). The jitter figure is an estimate from `.noise` on the delay line's timing node over its slew, because ngspice has no periodic noise analysis (design notes, section 8.4).
 
-Four circuit faults are planted. The bias foot on vdd is caught by the standby row (202 uA at ff_hot), and a pre-roll discharge device entered ten times too wide by the model's OOK rejection (8.1 dB at ss_cold). The two faults on the glitch NOR's slope devices no longer bring the model's OOK rejection under 15 dB now that the clamp lets go on the gate's slope, and they are listed misses in `signoff/pending` (design notes, section 8.5). The layout fault is caught by LVS.
+Four circuit faults are planted. The bias foot on vdd is caught by the standby row (202 uA at ff_hot), and a pre-roll discharge device entered ten times too wide by the model's OOK rejection (8.2 dB at ss_cold). The two faults on the glitch NOR's slope devices no longer bring the model's OOK rejection under 15 dB now that the clamp lets go on the gate's slope, and they are listed misses in `signoff/pending` (design notes, section 8.5). The layout fault is caught by LVS.
 
-The time of each bench at tt on one core is listed below, taken from the first to the last file of its run folder in the same clean-clone run. The whole run of `.ci/run` took 25.0 minutes on 8 cores and 148.7 CPU-minutes (user and system time), within the 165 CPU-minutes that a 2-core machine allows.
+The time of each bench at tt on one core is listed below, taken from the first to the last file of its run folder in the same clean-clone run. The whole run of `.ci/run` took 23.7 minutes on 8 cores and 159.2 CPU-minutes (user and system time), within the 165 CPU-minutes that a 2-core machine allows.
 
 | Bench | Extracted (min) |
 |---|---|
-| pulse | 2.0 |
-| tune | 2.9 |
-| startup | 2.6 |
-| energy | 1.8 |
-| bandwidth | 1.6 |
-| rearm | 2.0 |
+| pulse | 1.9 |
+| tune | 2.8 |
+| startup | 3.3 |
+| energy | 1.7 |
+| bandwidth | 1.1 |
+| rearm | 1.6 |
 | glitch | 0.6 |
-| standby | 1.3 |
-| spread (one sample) | 0.18 |
-| model | 4.7 |
+| standby | 1.2 |
+| spread (one sample) | 0.12 |
+| model | 4.0 |
 
 ## 4 Use
 
