@@ -145,6 +145,9 @@ the floors, sources, wake-up time and port network once, in
      - Value
    * - Supply
      - 1.14 to 1.26 V
+   * - Supply source
+     - 1 ohm, with no series inductance beyond the core's own decoupling.
+       The start-up row needs it.
    * - Temperature
      - 0 to 70 C
    * - Ring floor (lowest ``ring_tune``)
@@ -160,10 +163,16 @@ the floors, sources, wake-up time and port network once, in
    * - Pulse rate
      - 500 MHz or less
    * - Trigger low time
-     - The glitch plus 100 ps or more
+     - The glitch plus 200 ps or more, so 1.1 ns for a 900 ps long-range
+       glitch. A longer glitch is cut short through ``fire_b``, up to
+       0.2 ns before the trigger rises (819 ps for a 1 ns low time at
+       ss_hot, in a run of the rearm bench's train with ``glitch_tune`` at
+       the floor, extracted core).
    * - Trigger high time
-     - 1 ns or more. After a window that the delay line closed, a shorter
-       high time holds the next start until ``fire_b`` rises.
+     - 0.9 ns or more, so a 900 ps long-range glitch fits one 2 ns period.
+       After a window that the delay line closed, a high time shorter than
+       the ``fire_b`` delay (OUTGAP design notes, section 3.5) holds the
+       next start until ``fire_b`` rises.
    * - Wake-up time
      - 100 ns from ``enable`` rising to the first trigger fall
    * - Load at ``rf_out``
@@ -524,8 +533,9 @@ search at each corner.
        pattern 11000000000011 at 500 MHz. Every pulse counts, the first of
        the train and the one after 20 ns of zeros included.
    * - energy
-     - All ones at 500 MHz, long range, ring at 4.3 GHz, glitch at 900 ps.
-       Supply energy per pulse, first pulse left out.
+     - All ones at 500 MHz, long range, ring at 4.3 GHz, glitch trimmed to
+       900 ps with the trigger held low. Supply energy per pulse, first
+       pulse left out.
    * - standby
      - ``enable`` low, trigger held high and held low, supply current from a
        transient. For the wake-up row, a pulse train starts 100 ns after
@@ -534,7 +544,8 @@ search at each corner.
      - One pulse at 4.3 GHz and 450 ps, short range.
    * - rearm
      - Long range at 500 MHz, ring at 4.3 GHz, ``glitch_tune`` at vdd and
-       with the glitch at 900 ps. Every pulse after the first.
+       with the glitch trimmed to 900 ps with the trigger held low. Every
+       pulse after the first.
    * - spread
      - One burst with ``ring_tune`` fixed at 0.67 V (4.3 GHz at tt), long
        range, glitch at its floor, 30 mismatch samples at tt.

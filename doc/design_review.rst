@@ -12,7 +12,7 @@ circuit was then read and probed (R11 to R21), which led to revision 3 of
 the plan. Revision 3 was read again by hand (R22 to R28), its pre-roll was
 probed on the first circuit (R29 to R31), and a fresh reading fixed ten
 definitions once (R32). The drawn and modelled core was then read and run
-(R33 to R40, and R46), and revision 4, which adds the calibration, was
+(R33 to R40, R46 and R47), and revision 4, which adds the calibration, was
 read by hand (R41 to R45). The tables below give each fault with its failing
 case, its severity, the fix that the design carries and the test or run
 that covers it.
@@ -382,6 +382,12 @@ of the hard macro, which are not built yet and stand in the pending list.
      - Moderate
      - Every pulse counts, and the output pull-up is 36 um.
      - ``startup.startup_ps``.
+   * - R47
+     - The trigger times let its rise cut a 900 ps long glitch at 500 MHz,
+       and no supply source was named.
+     - Moderate
+     - Trigger low 1.1 ns, high 0.9 ns, and a 1 ohm supply source.
+     - One rearm train at ss_hot.
 
 5 Findings on revision 4
 ========================

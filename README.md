@@ -37,8 +37,9 @@ The conditions below are set once in `benches/conditions.spice`, which every ben
 | Glitch floor (lowest glitch_tune) | 0.52 V |
 | Tune pin source | 10 kohm, DC. Each tune pin draws gate leakage only, under 1 uA. |
 | Digital pin source | 50 ohm, 100 ps edges |
-| Trigger low time | The glitch plus 100 ps or more |
-| Trigger high time | 1 ns or more. After a window that the delay line closed, a shorter high time holds the next start until `fire_b` rises. |
+| Supply source | 1 ohm, with no series inductance beyond the core's own decoupling. The start-up row needs it. |
+| Trigger low time | The glitch plus 200 ps or more, so 1.1 ns for a 900 ps long-range glitch. A longer glitch is cut short through `fire_b`, up to 0.2 ns before the trigger rises (819 ps for a 1 ns low time at ss_hot, in a run of the rearm bench's train with `glitch_tune` at the floor, extracted core). |
+| Trigger high time | 0.9 ns or more, so a 900 ps long-range glitch fits one 2 ns period. After a window that the delay line closed, a high time shorter than the `fire_b` delay (design notes, section 3.5) holds the next start until `fire_b` rises. |
 | Wake-up time | 100 ns from enable rising to the first trigger fall |
 
 ## 3 Results
