@@ -146,12 +146,12 @@ both held to the row.
 The output pull-up sets that first rise. A wider pull-up also lets the
 buffer's output mean settle sooner, which lowers the residual step, but
 it raises the drive's duty (0.63 at 36 um and 0.65 at 48 um at tt in the
-model's tables), and the model's line error grows with it at tt. A change was kept only if the model's line error stayed within a
-tenth of its 2.66 dB (section 8.6). The runs are listed below. The drawn
-rows come from the startup, pulse and model benches on the extracted core
-at the four corners. The scaled rows come from the same benches on the
-32 um extraction with the device's width scaled in place, wiring
-unchanged.
+model's tables), and the model's line error grows with it at tt. A change
+was kept only if the model's line error stayed within a tenth of its
+2.66 dB (section 8.6). The runs are listed below. The drawn rows come from
+the startup, pulse and model benches on the extracted core at the four
+corners. The scaled rows come from the same benches on the 32 um
+extraction with the device's width scaled in place, wiring unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -198,9 +198,9 @@ carrier, and it would add load to ``run_b``. The 36 um pull-up alone was
 taken. The energy bench at tt reads 12.83 pJ against 12.77 pJ before, and
 the output swing at ss_hot falls from 256.8 to 250.7 mVpp (clean-clone
 runs). In one run with 1 nH in series with the 1 ohm supply source (the
-fixture changed for that run alone), the same core read 155.85 ps for the first pulse of a train at ss_cold and
-4.0 GHz, so the start-up row holds only with the supply source of the
-operating conditions.
+fixture changed for that run alone), the same core read 155.85 ps for the
+first pulse of a train at ss_cold and 4.0 GHz, so the start-up row holds
+only with the supply source of the operating conditions.
 
 3 Window timing
 ===============
