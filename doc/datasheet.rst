@@ -796,7 +796,9 @@ The kit's ``rppd`` resistors were checked to make their 4kTR noise in
 The clean-clone run of ``.ci/run`` of 2026-12-23 (``make test``) at this
 revision drew and extracted the core, ran the unit tests, and then ran
 ``signoff run`` on each configuration. It took 23.7 minutes on 8 cores and
-159.2 CPU-minutes. Every item that failed in it stands on the open list
+159.2 CPU-minutes, and a second clean-clone run, after the documents had
+changed, gave the same figures in 21.5 minutes and 144.2 CPU-minutes.
+Every item that failed in it stands on the open list
 below, so the core's configuration reads SIGNOFF OPEN, which is not a
 sign-off, and the drawn configuration SIGNOFF PASS. In that run the
 extracted core met, at every corner, the tune, glitch, output swing and

@@ -88,7 +88,7 @@ The start-up row takes the worst pulse of a train with 20 ns of zeros in it at 4
 
 Four circuit faults are planted. The bias foot on vdd is caught by the standby row (202 uA at ff_hot), and a pre-roll discharge device entered ten times too wide by the model's OOK rejection (8.2 dB at ss_cold). The two faults on the glitch NOR's slope devices no longer bring the model's OOK rejection under 15 dB now that the clamp lets go on the gate's slope, and they are listed misses in `signoff/pending` (design notes, section 8.5). The layout fault is caught by LVS.
 
-The time of each bench at tt on one core is listed below, taken from the first to the last file of its run folder in the same clean-clone run. The whole run of `.ci/run` took 23.7 minutes on 8 cores and 159.2 CPU-minutes (user and system time), within the 165 CPU-minutes that a 2-core machine allows.
+The time of each bench at tt on one core is listed below, taken from the first to the last file of its run folder in the same clean-clone run. The whole run of `.ci/run` took 23.7 minutes on 8 cores and 159.2 CPU-minutes (user and system time), within the 165 CPU-minutes that a 2-core machine allows. A second clean-clone run, after the documents had changed, gave the same figures in 21.5 minutes and 144.2 CPU-minutes.
 
 | Bench | Extracted (min) |
 |---|---|
